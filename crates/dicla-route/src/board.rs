@@ -1,0 +1,271 @@
+use dicla_geom::{Layer, Rect};
+use std::collections::BTreeMap;
+
+/// Spacing and size rules that the board enforces, in nm.
+#[derive(Debug, Clone)]
+pub struct SpaceRules {
+    pub space: BTreeMap<Layer, i64>,
+}
+
+impl SpaceRules {
+    pub fn space(&self, layer: Layer) -> Option<i64> {
+        self.space.get(&layer).copied()
+    }
+}
+
+const BUCKET: i64 = 920;
+
+/// Shapes drawn so far, with the net each belongs to, bucketed along x.
+#[derive(Debug, Clone)]
+pub struct Board {
+    pub rules: SpaceRules,
+    shapes: Vec<(Layer, Rect, usize)>,
+    buckets: BTreeMap<(Layer, i64), Vec<usize>>,
+}
+
+/// Net number of shapes that belong to no net (diffusion, for instance).
+pub const NO_NET: usize = usize::MAX;
+
+impl Board {
+    pub fn new(rules: SpaceRules) -> Board {
+        Board {
+            rules,
+            shapes: Vec::new(),
+            buckets: BTreeMap::new(),
+        }
+    }
+
+    pub fn shapes(&self) -> &[(Layer, Rect, usize)] {
+        &self.shapes
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect, net: usize) {
+        let index = self.shapes.len();
+        self.shapes.push((layer, rect, net));
+        for bucket in Self::bucket_range(&rect, 0) {
+            self.buckets.entry((layer, bucket)).or_default().push(index);
+        }
+    }
+
+    fn bucket_range(rect: &Rect, margin: i64) -> std::ops::RangeInclusive<i64> {
+        (rect.x0 - margin).div_euclid(BUCKET)..=(rect.x1 + margin).div_euclid(BUCKET)
+    }
+
+    /// Shapes on a layer that may lie within `margin` of the rectangle.
+    pub fn near(&self, layer: Layer, rect: &Rect, margin: i64) -> Vec<usize> {
+        let mut found: Vec<usize> = Vec::new();
+        for bucket in Self::bucket_range(rect, margin) {
+            if let Some(list) = self.buckets.get(&(layer, bucket)) {
+                found.extend(list.iter().copied());
+            }
+        }
+        found.sort_unstable();
+        found.dedup();
+        found
+            .into_iter()
+            .filter(|&i| {
+                let (_, other, _) = self.shapes[i];
+                rect.grow(margin).touches(&other)
+            })
+            .collect()
+    }
+
+    pub fn shape(&self, index: usize) -> (Layer, Rect, usize) {
+        self.shapes[index]
+    }
+
+    /// True when a new shape of `net` on `layer` keeps its spacing to other nets.
+    /// Gaps inside one net are closed afterwards by `fill_notches`.
+    pub fn fits(&self, layer: Layer, rect: &Rect, net: usize) -> bool {
+        let Some(space) = self.rules.space(layer) else {
+            return true;
+        };
+        for index in self.near(layer, rect, space) {
+            let (_, other, owner) = self.shapes[index];
+            let same = owner == net && net != NO_NET;
+            if same && (*rect == other || joins(rect, &other)) {
+                continue;
+            }
+            // li1 and met1 gaps inside a net get filled later; others must keep their space
+            if same && matches!(layer, Layer::Li1 | Layer::Met1) {
+                continue;
+            }
+            if rect.closer_than(&other, space) {
+                return false;
+            }
+        }
+        true
+    }
+
+    /// Closes gaps below the spacing between shapes of one net on a layer, because
+    /// such a gap is a notch to DRC. A filler that would crowd another net is left out,
+    /// and the final check then reports the notch.
+    pub fn fill_notches(&mut self, layer: Layer, net: usize, min_width: i64) {
+        let Some(space) = self.rules.space(layer) else {
+            return;
+        };
+        let mut own: Vec<Rect> = self
+            .shapes
+            .iter()
+            .filter(|(l, _, n)| *l == layer && *n == net)
+            .map(|(_, r, _)| *r)
+            .collect();
+        let mut checked = 0;
+        while checked < own.len() {
+            let a = own[checked];
+            let mut added = None;
+            for b in own[..checked].iter() {
+                if gap_closed(&a, b, space, &own) {
+                    continue;
+                }
+                // a filler must join both shapes, or it only moves the notch
+                if let Some(filler) = fillers(&a, b, min_width)
+                    .into_iter()
+                    .find(|f| joins(f, &a) && joins(f, b) && self.fits(layer, f, net))
+                {
+                    added = Some(filler);
+                    break;
+                }
+            }
+            match added {
+                Some(filler) => {
+                    self.add(layer, filler, net);
+                    own.push(filler);
+                    // the filler may close or open gaps with earlier shapes: look again
+                    checked = 0;
+                }
+                None => checked += 1,
+            }
+            if own.len() > 20_000 {
+                break;
+            }
+        }
+    }
+
+    /// Every pair of shapes on a layer that breaks its spacing, for a final self-check.
+    pub fn violations(&self) -> Vec<String> {
+        let mut out = Vec::new();
+        for (i, &(layer, rect, net)) in self.shapes.iter().enumerate() {
+            let Some(space) = self.rules.space(layer) else {
+                continue;
+            };
+            for j in self.near(layer, &rect, space) {
+                if j <= i {
+                    continue;
+                }
+                let (_, other, owner) = self.shapes[j];
+                let same = net == owner && net != NO_NET;
+                if same && (joins(&rect, &other) || (layer == Layer::Mcon && rect == other)) {
+                    continue;
+                }
+                if !rect.closer_than(&other, space) {
+                    continue;
+                }
+                if same && matches!(layer, Layer::Li1 | Layer::Met1) {
+                    let own: Vec<Rect> = self
+                        .shapes
+                        .iter()
+                        .filter(|(l, _, n)| *l == layer && *n == net)
+                        .map(|(_, r, _)| *r)
+                        .collect();
+                    if gap_closed(&rect, &other, space, &own) {
+                        continue;
+                    }
+                }
+                out.push(format!("{layer:?} {rect} and {other} closer than {space} nm"));
+            }
+        }
+        out
+    }
+}
+
+/// Two rectangles of one net merge cleanly when they overlap or share an edge
+/// segment of positive length; a corner alone does not join them.
+pub fn joins(a: &Rect, b: &Rect) -> bool {
+    let x_overlap = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let y_overlap = a.y1.min(b.y1) - a.y0.max(b.y0);
+    (x_overlap >= 0 && y_overlap > 0) || (x_overlap > 0 && y_overlap >= 0)
+}
+
+/// Rectangles that close the gap between two rectangles of one net, best first.
+/// Facing rectangles get their overlap across the gap, widened to span both where
+/// it is thinner than `min_width`. Rectangles that meet only across a corner get a
+/// square of the least width on the gap's centre, then a band across either gap.
+pub fn fillers(a: &Rect, b: &Rect, min_width: i64) -> Vec<Rect> {
+    let axis = |a0: i64, a1: i64, b0: i64, b1: i64| -> (i64, i64, bool) {
+        let lo = a0.max(b0);
+        let hi = a1.min(b1);
+        if hi > lo {
+            (lo, hi, true)
+        } else if a1 <= b0 {
+            (a1, b0, false)
+        } else {
+            (b1, a0, false)
+        }
+    };
+    let (x0, x1, x_overlap) = axis(a.x0, a.x1, b.x0, b.x1);
+    let (y0, y1, y_overlap) = axis(a.y0, a.y1, b.y0, b.y1);
+    let union_x = (a.x0.min(b.x0), a.x1.max(b.x1));
+    let union_y = (a.y0.min(b.y0), a.y1.max(b.y1));
+    match (x_overlap, y_overlap) {
+        (true, false) if x1 - x0 < min_width => vec![Rect::new(union_x.0, y0, union_x.1, y1)],
+        (false, true) if y1 - y0 < min_width => vec![Rect::new(x0, union_y.0, x1, union_y.1)],
+        (false, false) => {
+            let size = (min_width + 9) / 10 * 10;
+            let start = |lo: i64, hi: i64| ((lo + hi) / 2 - size / 2).div_euclid(5) * 5;
+            let (sx, sy) = (start(x0, x1), start(y0, y1));
+            vec![
+                Rect::new(sx, sy, sx + size, sy + size),
+                Rect::new(x0, union_y.0, x1, union_y.1),
+                Rect::new(union_x.0, y0, union_x.1, y1),
+            ]
+            .into_iter()
+            .filter(|r| r.area() > 0)
+            .collect()
+        }
+        _ => vec![Rect::new(x0, y0, x1, y1)],
+    }
+}
+
+/// True when two shapes of one net are joined, far enough apart, or have the gap
+/// between them covered by the given rectangles.
+pub fn gap_closed(a: &Rect, b: &Rect, space: i64, cover: &[Rect]) -> bool {
+    if joins(a, b) || !a.closer_than(b, space) {
+        return true;
+    }
+    fillers(a, b, 2).iter().any(|gap| covered(gap, cover))
+}
+
+/// True when the rectangles together cover every point of `rect`.
+pub fn covered(rect: &Rect, cover: &[Rect]) -> bool {
+    let mut left = vec![*rect];
+    for c in cover {
+        let mut next = Vec::new();
+        for piece in left {
+            if !piece.overlaps(c) {
+                next.push(piece);
+                continue;
+            }
+            // cut the piece around c into up to four parts
+            if piece.y0 < c.y0 {
+                next.push(Rect::new(piece.x0, piece.y0, piece.x1, c.y0));
+            }
+            if c.y1 < piece.y1 {
+                next.push(Rect::new(piece.x0, c.y1, piece.x1, piece.y1));
+            }
+            let y0 = piece.y0.max(c.y0);
+            let y1 = piece.y1.min(c.y1);
+            if piece.x0 < c.x0 {
+                next.push(Rect::new(piece.x0, y0, c.x0, y1));
+            }
+            if c.x1 < piece.x1 {
+                next.push(Rect::new(c.x1, y0, piece.x1, y1));
+            }
+        }
+        left = next;
+        if left.is_empty() {
+            return true;
+        }
+    }
+    left.is_empty()
+}

@@ -1,0 +1,200 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Each finding below was
+worked as a concrete case at schematic level or with the tools, and the plan was
+changed to fix it. No requirement was eased. The last column names the test or
+run that covers the finding, and says "open" while that test does not exist.
+
+So far the template carries the fixes of R1 and R2: ``templates/qr16.toml``
+places the Vs2 and Vd2 straps on tracks 1 and 3, each 0.26 um wide, and takes
+landings on tracks 5 to 14 only. The LEF round trip of R13 has its test. The
+other covering tests are still open, as the last column says.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Straps too narrow for a via
+     - With 0.17 um met1 straps, pdngen placed no via1 where the met4 stripes
+       crossed them, because a via1 needs 0.26 um of met1 (a 0.15 um cut and
+       0.055 um of enclosure on each side). Vd2 and Vs2 were left as one island
+       per row.
+     - high
+     - Straps are 0.26 um wide, with Vs2 on track 1 and Vd2 on track 3.
+     - In part: tap_1 and fa_qr_1 reach both straps through mcons and pass
+       signoff's drc, abutment and lvs (``signoff run signoff/dicla.toml``).
+       Open: routed DRC and LVS of the block, with one Vd2 and one Vs2 net,
+       and no PDN-0110 in the flow log.
+   * - R2. Landings beside a strap
+     - An mcon or via1 landing on a track next to a strap comes within
+       0.125 um of it, under the 0.14 um of met1.2. A pin that crossed only
+       tracks 1 and 2 counted as two usable tracks but had one reachable
+       point.
+     - high
+     - Straps on tracks 1 and 3 spoil the same tracks (0, 2 and 4), and
+       tracks 5 to 14 take both landings. Access points use the real landings
+       (L1M1_PR and M1M2_PR), and pins cross two of tracks 5 to 14.
+     - In part: the compiler refuses a pin that crosses fewer than two of
+       tracks 5 to 14 (``tests/cases/stick/pin_low.stick`` and
+       ``pin_high.stick``, run by ``cargo test``). Open: the access-check
+       cases on tracks 1 and 2 and on tracks 5 and 6, and the access check on
+       every cell.
+   * - R3. A removed tap went unseen
+     - In a row with taps at 0, 14 and 28 um, removing the middle tap still
+       leaves every device within the 15 um latch-up distance, the well tied
+       and every n-well holding a tap, so DRC, LVS and a per-well check all
+       pass.
+     - high
+     - The template holds a tap pitch of 14 um along each row and 7 um from
+       each row end, and the wells check measures consecutive taps per row and
+       band. One fault deletes a tap_1 inside a block row, and another removes
+       the Vd2 n-tap from tap_1 itself.
+     - Open: unit cases at 14.000 um (pass) and 14.005 um (fail), and both
+       fault entries.
+   * - R4. Checkerboard taps miss the buffer well
+     - ``tapcell -distance 14`` puts taps 27.6 um apart within a row and
+       counts on wells merging across rows. Our buffer well is 2.45 um from
+       the next row's and never merges, so devices fall outside the latch-up
+       distance in a block that passes everything else.
+     - medium
+     - Every row is tapped on its own at 13.8 um (``tapcell -distance 7``).
+     - Open: the tap-gap check of R3 on the clean block, and routed DRC in
+       signoff.
+   * - R5. Fixed rail offsets fail at slow and skewed corners
+     - With Vd2 = vdd - 0.72 V and Vs2 = 0.60 V, the hvt PMOS has an
+       Ioff/Ion of 1:15 and a high noise margin of 50 mV at ss, 1.6 V,
+       100 C. At fs under the same conditions the off hvt PMOS leaks
+       6.1 uA/um against 25 uA/um of NMOS pull-down, and a mirror adder gave
+       wrong sums for 4 of 8 vectors.
+     - high
+     - The 1:150 rule is solved at every corner (first solutions 0.614 and
+       1.114 V at tt, 0.566 and 1.035 V at ss), and the pair is given to the
+       cells as corner parameters.
+     - Open: the rails bench, which prints the solved pair and both ratios at
+       every corner (spec rows rails_nfet_ratio and rails_pfet_ratio).
+   * - R6. Skewed and cold corners never judged
+     - tt and ss at 100 C pass while fs, sf and ss at -40 C fail, so a library
+       judged at tt and ss alone ships cells that give wrong sums at a skewed
+       corner.
+     - high
+     - Liberty and signoff's model checks run at tt, ss and ff, and our levels
+       bench drives every input vector at fs, sf and ss at -40 C as well.
+     - Open: output-level rows at all five corners, on extracted netlists.
+   * - R7. Too little noise margin on reduced-swing inputs
+     - At ss with the fixed offsets, the carry stage switches at 0.725 and
+       0.830 V on a 0.28 V input swing. After the 5% output allowance and the
+       8% rail bounce only 14 mV remain for mismatch.
+     - medium
+     - A spec row holds both noise margins of every reduced-swing input above
+       13% of the inner swing, from the logic stage's DC transfer, at every
+       corner and over mismatch samples.
+     - Open: spec row noise_margin, from the levels bench.
+   * - R8. The X4 and CIN swap was invisible
+     - CARRY is the majority of X1 ^ X2 ^ X3, X4 and CIN, so swapping X4 and
+       CIN changes no output over all 32 input words. A patch that swaps pin
+       names only moves the pins, because the router follows the names, and
+       LVS and logic both passed.
+     - medium
+     - The fault swaps X4 and CIN as gate nets in the device rows of
+       cmp42_qr_1, where the two differ in structure, and expects signoff's
+       LVS to fail.
+     - Open: that fault entry.
+   * - R9. A moved strap is DRC-clean
+     - A strap one track off still leaves 0.17 um to the neighbour's strap,
+       above met1's 0.14 um, so every abutment DRC passes. Planted as a
+       per-cell template override, the cell was compared with its own
+       override.
+     - medium
+     - There is no per-cell override, and every cell is compared with the qr16
+       template. The fault moves the strap in a copy's built GDS and LEF.
+     - Open: that fault entry (the abutment check fails on the copy and passes
+       on the clean build).
+   * - R10. Characterisation overran the CI time
+     - Loading the models takes about 6 s per ngspice process against 0.2 to
+       0.7 s per transient. About 170 side-state arcs over 7 by 7 points at two
+       corners came to some 47 CPU-minutes, or 24 minutes on two cores, which
+       took CI past 60 minutes.
+     - high
+     - Each cell and corner runs in one ngspice process with a control loop.
+       Side states are screened at the four grid corners and only the slowest
+       is swept. CI prints each stage's wall time.
+     - Open: a 2-core CI run under 60 minutes, and unit cases for the
+       side-state pick with unequal delays in both orders. ``.ci/run``
+       already prints the stage times.
+   * - R11. "Equal delay" was read as 5% slower
+     - fa_qr_1 at 1.04 times fa_2's delay with 2% less energy would have been
+       reported as met. A schematic run at a fanout of four gave fa_qr_1 30 fJ
+       against 40 fJ, but a worst delay of 2.27 ns against 0.50 ns.
+     - medium
+     - The target is a worst delay no longer than fa_2's at the same load,
+       with less energy under series regulation. Anything else is a listed
+       miss with both figures. fa_qr_1 is sized by an energy-delay sweep. The
+       leakage figures name both devices (about 0.9 uA/um for the off nfet
+       and 0.2 uA/um for the off hvt pfet).
+     - Open: comparison cases at delay ratios 1.000 and 1.001 with unequal
+       energies in both orders, and the energy rows in the pending list until
+       they are met.
+   * - R12. A long transient can stop short
+     - ngspice stopped the kit's fa_2 at 3.83 of 5 us with "timestep too
+       small" on the supply branch, and its measure still printed a charge
+       over the shorter window.
+     - medium
+     - The energy bench checks that every integration window is complete, and
+       fails otherwise.
+     - Open: a case that feeds the bench's reader a log cut short and expects
+       a failure.
+   * - R13. lef21 writes LEF that OpenROAD refuses
+     - lef21 3.0.0-pre.2 wrote a probe cell and the site back as
+       ``MACRO bufq ;`` and ``SITE qr16 ;``. OpenROAD's ``read_lef`` refused
+       both (LEFPARS-1), and signoff's lef check no longer found the site.
+     - high
+     - lef21 only reads LEF. A small writer of our own writes it, and the
+       README says why.
+     - ``crates/dicla-geom/tests/lef.rs`` writes a cell and the site LEF,
+       reads them back with lef21 and has OpenROAD read them after the kit's
+       technology LEF. Open: OpenROAD reading ``lef/`` in the block flow.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1. The slow corner is taken hot, but reduced-swing logic is slowest cold
+     - At ss, 1.6 V the 1:150 rule gives Vs2 = 0.569 V and Vd2 = 1.036 V
+       at 100 C, and 0.635 V and 0.882 V at -40 C, a swing of only 0.247 V.
+       At -40 C the on current of the hvt PMOS falls 49 times (to
+       0.252 uA/um) while the off nfet still leaks 0.115 uA/um, because the
+       1:150 rule bounds each device type on its own and never the PMOS on
+       current against the NMOS leakage. fa_qr_1 then gives wrong outputs
+       for 000, 010 and 100, and 17 of its 36 arcs never settle. At 100 C
+       every vector is right and the worst arc is 3.01 ns (10 fF load).
+       The case holds, and is worse than filed: cold is not slower, it fails.
+     - high
+     - Not fixed yet. Timing both temperatures would show the failure but not
+       cure it. The cure belongs to the rails rule or to the sizing of the
+       logic stage (the PMOS on current at the corner's Vs2 must beat the
+       NMOS leakage at its Vd2 by a stated factor), and that changes the
+       plan's inner-rails section, so it waits for the rails bench and a new
+       review. Until then the slow Liberty and signoff corner must be the
+       slower of ss at 100 C and at -40 C, measured, not assumed.
+     - ``benches/cold_corner/run.sh`` (schematic, ideal rails), run by
+       signoff as bench cold_corner with spec rows cold_wrong_outputs
+       (11 wrong output levels over the 25-step walk, limit 0),
+       cold_unmeasured_arcs (17, limit 0) and hot_wrong_outputs (0). The
+       first two stand in ``signoff/pending`` with their figures.
