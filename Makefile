@@ -36,6 +36,7 @@ test:
 
 unit:
 	@$(STAGE) cargo-test cargo test --release --workspace -j $(JOBS) -- --test-threads=$(JOBS)
+	@$(STAGE) bench-tests benches/cold_corner/test.sh
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit
 signoff:

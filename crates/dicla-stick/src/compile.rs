@@ -169,7 +169,12 @@ impl<'a> Compiler<'a> {
                     s.nodes[1..s.nodes.len() - 1].iter().any(|(_, n)| n == net)
                 });
                 if !internal {
-                    return Err(self.in_cell(format!("net {net} connects to nothing")));
+                    let message = format!("net {net} connects to nothing");
+                    let row = strips.iter().find(|s| s.nodes.iter().any(|(_, n)| n == net));
+                    return Err(match row {
+                        Some(strip) => self.at_line(self.stick.rows[strip.row].line, message),
+                        None => self.in_cell(message),
+                    });
                 }
             }
         }

@@ -37,7 +37,7 @@ fn unused_route_net() {
 #[test]
 fn lone_end_node() {
     let (path, error) = fails("lonely_net.stick");
-    assert_eq!(error.place, path.display().to_string());
+    assert_line(&path, &error, "row plogic");
     assert!(error.message.contains("net W "), "{error}");
 }
 
