@@ -269,3 +269,73 @@ pub fn covered(rect: &Rect, cover: &[Rect]) -> bool {
     }
     left.is_empty()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn facing_gap_takes_the_overlap() {
+        let a = Rect::new(0, 0, 170, 170);
+        let b = Rect::new(0, 300, 170, 470);
+        assert_eq!(fillers(&a, &b, 170), vec![Rect::new(0, 170, 170, 300)]);
+    }
+
+    #[test]
+    fn thin_overlap_spans_both() {
+        let a = Rect::new(0, 0, 170, 170);
+        let b = Rect::new(110, 300, 280, 470);
+        assert_eq!(fillers(&a, &b, 170), vec![Rect::new(0, 170, 280, 300)]);
+        assert_eq!(fillers(&b, &a, 170), vec![Rect::new(0, 170, 280, 300)]);
+    }
+
+    #[test]
+    fn corner_gap_tries_a_square_first() {
+        let a = Rect::new(0, 0, 170, 170);
+        let b = Rect::new(230, 170, 400, 340);
+        let options = fillers(&a, &b, 170);
+        assert_eq!(options[0], Rect::new(115, 85, 285, 255));
+        assert!(options.iter().all(|f| joins(f, &a) && joins(f, &b)));
+    }
+
+    #[test]
+    fn gap_closed_by_a_third_shape() {
+        let a = Rect::new(0, 0, 170, 170);
+        let b = Rect::new(0, 300, 170, 470);
+        let bridge = Rect::new(0, 100, 170, 350);
+        assert!(!gap_closed(&a, &b, 170, &[a, b]));
+        assert!(gap_closed(&a, &b, 170, &[a, b, bridge]));
+        // exactly the spacing apart needs no bridge, a nanometre less does
+        let far = Rect::new(0, 340, 170, 500);
+        let near = Rect::new(0, 339, 170, 500);
+        assert!(gap_closed(&a, &far, 170, &[a, far]));
+        assert!(!gap_closed(&a, &near, 170, &[a, near]));
+    }
+
+    #[test]
+    fn covered_needs_every_point() {
+        let target = Rect::new(0, 0, 100, 100);
+        assert!(covered(&target, &[Rect::new(0, 0, 50, 100), Rect::new(50, 0, 100, 100)]));
+        assert!(!covered(&target, &[Rect::new(0, 0, 50, 100), Rect::new(51, 0, 100, 100)]));
+        assert!(!covered(&target, &[]));
+    }
+
+    #[test]
+    fn corner_contact_does_not_join() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert!(joins(&a, &Rect::new(100, 0, 200, 100)));
+        assert!(!joins(&a, &Rect::new(100, 100, 200, 200)));
+    }
+
+    #[test]
+    fn notch_in_one_net_is_reported() {
+        let mut space = BTreeMap::new();
+        space.insert(Layer::Li1, 170);
+        let mut board = Board::new(SpaceRules { space });
+        board.add(Layer::Li1, Rect::new(0, 0, 170, 170), 0);
+        board.add(Layer::Li1, Rect::new(0, 300, 170, 470), 0);
+        assert_eq!(board.violations().len(), 1);
+        board.fill_notches(Layer::Li1, 0, 170);
+        assert!(board.violations().is_empty());
+    }
+}
