@@ -662,13 +662,12 @@ impl<'a> Compiler<'a> {
             }
             // bridge from the line's end to the pad
             let bridge = if pad.y0 > line.rect.y1 {
-                Some(Rect::new(line.rect.x0, line.rect.y1 - 1, line.rect.x1, pad.y0 + 1))
+                Some(Rect::new(line.rect.x0, line.rect.y1, line.rect.x1, pad.y0))
             } else if pad.y1 < line.rect.y0 {
-                Some(Rect::new(line.rect.x0, pad.y1 - 1, line.rect.x1, line.rect.y0 + 1))
+                Some(Rect::new(line.rect.x0, pad.y1, line.rect.x1, line.rect.y0))
             } else {
                 None
             };
-            let bridge = bridge.map(|b| Rect::new(b.x0, b.y0 + 1, b.x1, b.y1 - 1));
             let clear = diffs.iter().all(|(diff, polarity)| {
                 let space = match polarity {
                     Polarity::N => self.rule("poly_licon_ndiff_space"),
