@@ -37,6 +37,7 @@ test:
 unit:
 	@$(STAGE) cargo-test cargo test --release --workspace -j $(JOBS) -- --test-threads=$(JOBS)
 	@$(STAGE) bench-tests benches/cold_corner/test.sh
+	@$(STAGE) sizing-tests benches/sizing/test.sh
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit
 signoff:

@@ -9,7 +9,9 @@ run that covers the finding, and says "open" while that test does not exist.
 So far the template carries the fixes of R1 and R2: ``templates/qr16.toml``
 places the Vs2 and Vd2 straps on tracks 1 and 3, each 0.26 um wide, and takes
 landings on tracks 5 to 14 only. The LEF round trip of R13 has its test. The
-other covering tests are still open, as the last column says.
+rails bench (``benches/rails/``, ``doc/inner_rails.rst``) covers R5, R14, R16
+and R19 and part of R6. The other covering tests are still open, as the last
+column says.
 
 First review
 ------------
@@ -79,8 +81,11 @@ First review
      - The 1:150 rule is solved at every corner (first solutions 0.614 and
        1.114 V at tt, 0.566 and 1.035 V at ss), and the pair is given to the
        cells as corner parameters.
-     - Open: the rails bench, which prints the solved pair and both ratios at
-       every corner (spec rows rails_nfet_ratio and rails_pfet_ratio).
+     - The rails bench solves the pair at each of eight corners and widens it
+       (R14). signoff runs it at tt, ss and ff on the extracted netlist (rows
+       rails_nfet_ratio, rails_pfet_ratio, rails_vs2_configured and
+       rails_vd2_configured) and at the other five corners (rows
+       skewed_on_off and skewed_noise_margin).
    * - R6. Skewed and cold corners never judged
      - tt and ss at 100 C pass while fs, sf and ss at -40 C fail, so a library
        judged at tt and ss alone ships cells that give wrong sums at a skewed
@@ -88,7 +93,9 @@ First review
      - high
      - Liberty and signoff's model checks run at tt, ss and ff, and our levels
        bench drives every input vector at fs, sf and ss at -40 C as well.
-     - Open: output-level rows at all five corners, on extracted netlists.
+     - In part: the rails bench holds both shifted noise margins of
+       fa_qr_1's logic stage at all eight corners, on the extracted netlist.
+       Open: output-level rows at every corner from the levels bench.
    * - R7. Too little noise margin on reduced-swing inputs
      - At ss with the fixed offsets, the carry stage switches at 0.725 and
        0.830 V on a 0.28 V input swing. After the 5% output allowance and the
@@ -198,3 +205,97 @@ Second review
        (11 wrong output levels over the 25-step walk, limit 0),
        cold_unmeasured_arcs (17, limit 0) and hot_wrong_outputs (0). The
        first two stand in ``signoff/pending`` with their figures.
+
+Changed rails rule and sizing
+-----------------------------
+
+The cold-corner bench (S1) led to a rewrite of the plan's inner-rails and
+sizing sections, and a second reading of the rewritten plan, worked by hand
+from DC sweeps, gave the cases below. The rails bench and the sizing sweep
+were then built to cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14. The 1:150 rule bounds each device alone
+     - At ss, 1.6 V, -40 C the 1:150 pair is 0.635 and 0.882 V. The sum
+       stage's three series 1 um hvt PMOS give 0.084 uA against 0.224 uA of
+       leakage through three parallel 0.65 um NMOS, so the stage cannot pull
+       up and fa_qr_1 gives wrong outputs for 000, 010 and 100.
+     - high
+     - The rule's pair is widened at each corner until both shifted noise
+       margins of the logic stage reach 13% of the swing (R16). The slow
+       Liberty corner is the slower ss temperature, measured on the final
+       rails.
+     - The rails bench at all eight corners (``benches/rails/run.sh``, rows
+       rails_* and skewed_*), and the cold-corner rows cold_wrong_outputs,
+       cold_unmeasured_arcs and slow_corner_cold on the final rails.
+   * - R15. The logic stage is slower than the kit's fa_2
+     - fa_qr_1 as first drawn (1 um hvt PMOS, 0.65 um NMOS) has a worst arc
+       of 897 ps at 10 fF and 1056 ps at a fanout of four on its widened tt
+       rails, against 427 and 460 ps for the kit's fa_2 in the same bench
+       (``benches/sizing/measure.sh``, schematic, tt).
+     - high
+     - fa_qr_1 is sized by a schematic sweep of the ratio, the logic-stage
+       widths and fingers, the series order and the buffers, with the kit's
+       fa_2 in the same bench and loads, and redrawn at the chosen point.
+     - The sizing table in ``doc/inner_rails.rst`` (``benches/sizing/sweep.sh``
+       and ``dicla sizing``, whose pick has unit cases with unequal delays and
+       energies in both orders). Open: the energy study on extracted netlists.
+   * - R16. A fight margin taken at the rails leaves no room for bounce
+     - With all three inputs 13% of the swing above Vs2 (8% bounce on the
+       shared strap and the 5% output allowance), the sum stage's fight
+       margin at tt falls from 5.5 to about 1.1.
+     - high
+     - The widening target is the noise margin itself: the unity-gain point
+       of the logic stage's DC transfer, with every low input (or every high
+       input) shifted together, at least 13% of the swing from its rail, at
+       every corner including tt.
+     - Rows rails_margin_low, rails_margin_high and skewed_noise_margin, and
+       unit cases of the widening (a margin of exactly 13% passes, one just
+       under moves its rail, and only the short margin's rail moves, in both
+       orders). Open: the levels bench's noise_margin row over mismatch.
+   * - R17. Static current is a large part of the energy
+     - At the tt 1:150 rails the schematic of fa_qr_1 draws a mean 0.78 uA
+       at rest over the eight vectors (1409 nW from the sizing bench), so at
+       one vector every 10 ns static power is over half of its energy per
+       operation with 10 fF loads, and the verdict depends on the clock
+       period.
+     - medium
+     - The sweep varies the rule's ratio with the sizes, and static power is
+       reported on its own beside the energy per operation.
+     - The sizing table in ``doc/inner_rails.rst`` (columns static and
+       dynamic energy).
+   * - R18. Margins at every corner and over mismatch overran CI
+     - About 100 DC transfers per corner, each ngspice process loading the
+       models in about 6 s, over eight corners and 30 mismatch samples, came
+       to some 12 minutes on two cores before any sweep.
+     - medium
+     - Mismatch samples at tt only, and every sweep of a corner in one
+       ngspice process. The rails bench drives one process per corner in
+       pipe mode, so its 20 to 50 sweeps share one load of the models.
+     - CI's printed stage times (the signoff stage holds the rails benches).
+       Open: the levels bench and its mismatch samples.
+   * - R19. The cold-corner bench kept the old rails
+     - After the rule changed, the bench still solved the bare 1:150 pair at
+       ss -40 C on its own, stayed red, and would have picked the slow corner
+       from rails no cell sees.
+     - low
+     - The cold-corner bench takes its rails from ``benches/rails/run.sh``,
+       and its own solver deck is gone, so the project has one solver.
+     - ``benches/cold_corner/run.sh`` under signoff (rows cold_wrong_outputs,
+       hot_wrong_outputs, cold_unmeasured_arcs and slow_corner_cold).
+   * - R20. A Liberty with the rails spelled otherwise passes liberty only
+     - A probe Liberty that named its pg_pins VD2 and VS2 for ports Vd2 and
+       Vs2 passed signoff's liberty check and then failed logic and arcs
+       against vdd-referenced levels.
+     - low
+     - The characteriser copies the ports' spelling from the schematic into
+       every pg_pin, voltage_map and related pin.
+     - Open: the characteriser and its read-back test.

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# Short tests of arcs.awk, rails.awk and run.sh's input checks; nothing is simulated.
+# Short tests of arcs.awk and run.sh's input checks; nothing is simulated.
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
+shared=$(cd "$here/../arcs" && pwd)
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 passed=0
@@ -49,7 +50,7 @@ arcslog() {
 }
 
 arcs() {
-    awk -v corner=t -f "$here/arcs.awk" "$1" > "$scratch/out"
+    awk -v corner=t -f "$shared/arcs.awk" "$1" > "$scratch/out"
 }
 
 # worst pick, both orders
@@ -113,32 +114,13 @@ check "simulator error" 1 $? "simulator reported"
 arcs "$scratch/case.log"
 check "empty log" 1 $?
 
-# rails.awk
-rails() {
-    awk -v corner=t -f "$here/rails.awk" "$1" > "$scratch/out"
-}
-printf 'RAILS 0.6 1.1 0.5 7\nCURRENTS 1.5e-05 1e-07 150 3e-06 2e-08 150\n' > "$scratch/rails.log"
-rails "$scratch/rails.log"
-check "rails" 0 $? "^0.6 1.1 0.5 15 0.1 3 0.02$"
-grep -v CURRENTS "$scratch/rails.log" > "$scratch/case.log"
-rails "$scratch/case.log"
-check "rails without currents" 1 $? "CURRENTS"
-sed 's/^RAILS .*/RAILS 0.6 1.1 0.4 7/' "$scratch/rails.log" > "$scratch/case.log"
-rails "$scratch/case.log"
-check "rails swing inconsistent" 1 $? "inconsistent"
-sed 's/^RAILS .*/RAILS 0.6 1.1/' "$scratch/rails.log" > "$scratch/case.log"
-rails "$scratch/case.log"
-check "rails garbled" 1 $? "garbled"
-{ echo "ERROR no nfet crossing inside the sweep"; cat "$scratch/rails.log"; } > "$scratch/case.log"
-rails "$scratch/case.log"
-check "rails solver error" 1 $? "no nfet crossing"
-
 # run.sh refuses a missing kit and a missing schematic
 PDK_ROOT=$scratch/nokit "$here/run.sh" "$scratch/run" > "$scratch/out" 2>&1
 check "run.sh without models" 1 $? "no combined sky130A models"
-mkdir -p "$scratch/tree/benches/cold_corner" "$scratch/nokit/sky130A/libs.tech/combined"
+mkdir -p "$scratch/tree/benches/cold_corner" "$scratch/tree/benches/arcs" "$scratch/nokit/sky130A/libs.tech/combined"
 touch "$scratch/nokit/sky130A/libs.tech/combined/sky130.lib.spice"
-cp "$here"/run.sh "$here"/*.awk "$here"/*.spice "$scratch/tree/benches/cold_corner/"
+cp "$here"/run.sh "$scratch/tree/benches/cold_corner/"
+cp "$shared"/* "$scratch/tree/benches/arcs/"
 PDK_ROOT=$scratch/nokit "$scratch/tree/benches/cold_corner/run.sh" "$scratch/run" > "$scratch/out" 2>&1
 check "run.sh without schematic" 1 $? "fa_qr_1.spice not found"
 

@@ -1,3 +1,4 @@
+use clap::{Args, Parser, Subcommand};
 use dicla_geom::{gds, lef};
 use dicla_stick::{compile, Stick};
 use dicla_tech::Template;
@@ -5,38 +6,43 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-const USAGE: &str = "usage:
-  dicla build [--template FILE] [--out DIR] CELL_DIR...   writes DIR/gds/NAME.gds and DIR/lef/NAME.lef
-  dicla site [--template FILE] [--out DIR]                writes DIR/lef/SITE.lef";
+mod rails;
+mod sizing;
 
-struct Options {
-    template: PathBuf,
-    out: PathBuf,
-    cells: Vec<PathBuf>,
+#[derive(Parser)]
+#[command(name = "dicla", about = "Builds and checks the Dicla cell library")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
 }
 
-fn options(args: &[String]) -> Result<Options, String> {
-    let mut options = Options {
-        template: PathBuf::from("templates/qr16.toml"),
-        out: PathBuf::from("build"),
-        cells: Vec::new(),
-    };
-    let mut words = args.iter();
-    while let Some(word) = words.next() {
-        let mut value = || {
-            words
-                .next()
-                .map(PathBuf::from)
-                .ok_or_else(|| format!("{word} needs a value"))
-        };
-        match word.as_str() {
-            "--template" => options.template = value()?,
-            "--out" => options.out = value()?,
-            flag if flag.starts_with('-') => return Err(format!("unknown option {flag}")),
-            cell => options.cells.push(PathBuf::from(cell)),
-        }
-    }
-    Ok(options)
+#[derive(Subcommand)]
+enum Command {
+    /// Compile stick sources into OUT/gds/NAME.gds and OUT/lef/NAME.lef
+    Build {
+        #[command(flatten)]
+        layout: Layout,
+        /// cell folders, each holding NAME.stick
+        #[arg(required = true)]
+        cells: Vec<PathBuf>,
+    },
+    /// Write the site LEF, OUT/lef/SITE.lef
+    Site {
+        #[command(flatten)]
+        layout: Layout,
+    },
+    /// Solve and widen the inner rails at one or more corners
+    Rails(rails::RailsArgs),
+    /// Tabulate a sizing sweep beside the kit's adder and pick its point
+    Sizing(sizing::SizingArgs),
+}
+
+#[derive(Args)]
+struct Layout {
+    #[arg(long, default_value = "templates/qr16.toml")]
+    template: PathBuf,
+    #[arg(long, default_value = "build")]
+    out: PathBuf,
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -46,20 +52,17 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
 }
 
-fn build(options: &Options) -> Result<(), String> {
-    if options.cells.is_empty() {
-        return Err("dicla build: no cell folders given".into());
-    }
-    let template = Template::load(&options.template).map_err(|e| e.to_string())?;
-    for folder in &options.cells {
+fn build(layout: &Layout, cells: &[PathBuf]) -> Result<(), String> {
+    let template = Template::load(&layout.template).map_err(|e| e.to_string())?;
+    for folder in cells {
         let started = Instant::now();
         let name = folder
             .file_name()
             .and_then(|n| n.to_str())
             .ok_or_else(|| format!("{}: not a cell folder", folder.display()))?;
         // a cell that fails must not leave an older build behind
-        let gds_path = options.out.join("gds").join(format!("{name}.gds"));
-        let lef_path = options.out.join("lef").join(format!("{name}.lef"));
+        let gds_path = layout.out.join("gds").join(format!("{name}.gds"));
+        let lef_path = layout.out.join("lef").join(format!("{name}.lef"));
         for stale in [&gds_path, &lef_path] {
             if stale.exists() {
                 std::fs::remove_file(stale).map_err(|e| format!("{}: {e}", stale.display()))?;
@@ -92,24 +95,21 @@ fn build(options: &Options) -> Result<(), String> {
     Ok(())
 }
 
-fn site(options: &Options) -> Result<(), String> {
-    let template = Template::load(&options.template).map_err(|e| e.to_string())?;
-    let source = options.template.display().to_string();
+fn site(layout: &Layout) -> Result<(), String> {
+    let template = Template::load(&layout.template).map_err(|e| e.to_string())?;
+    let source = layout.template.display().to_string();
     let text = lef::write_site_lef(&template.site_name, template.site_width, template.height, &source);
-    write(&options.out.join("lef").join(format!("{}.lef", template.site_name)), &text)
+    write(&layout.out.join("lef").join(format!("{}.lef", template.site_name)), &text)
 }
 
 fn main() -> ExitCode {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    let Some(command) = args.first() else {
-        eprintln!("{USAGE}");
-        return ExitCode::from(2);
+    let cli = Cli::parse();
+    let result = match &cli.command {
+        Command::Build { layout, cells } => build(layout, cells),
+        Command::Site { layout } => site(layout),
+        Command::Rails(args) => rails::run(args),
+        Command::Sizing(args) => sizing::run(args),
     };
-    let result = options(&args[1..]).and_then(|options| match command.as_str() {
-        "build" => build(&options),
-        "site" => site(&options),
-        other => Err(format!("unknown command {other}\n{USAGE}")),
-    });
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(message) => {

@@ -1,9 +1,9 @@
-Arc delays and output levels of fa_qr_1 with reduced-swing inputs
-* run.sh writes corner.spice (.lib, .temp and the parameters vdd, vs2, vd2,
-* cload and window) and fa_qr_1.spice, the cell schematic with X prefixes so
-* that the kit's subcircuit models bind.
+Arc delays and output levels of a full adder with reduced-swing inputs
+* The runner writes corner.spice (.lib, .temp and the parameters vdd, vs2,
+* vd2, cload and window) and dut.spice (the cell's netlist, the instance Xdut
+* on nodes a b cin cout sum and the rails, and the loads on cout and sum).
 .include corner.spice
-.include fa_qr_1.spice
+.include dut.spice
 .param edge=100p
 .csparam low={vs2} high={vd2} period={window}
 
@@ -31,10 +31,6 @@ VCIN cin 0 pwl(0 {vs2} {7*window} {vs2} {7*window+edge} {vd2} {14*window} {vd2}
 + {17*window} {vd2} {17*window+edge} {vs2} {19*window} {vs2}
 + {19*window+edge} {vd2} {21*window} {vd2} {21*window+edge} {vs2}
 + {22*window} {vs2} {22*window+edge} {vd2} {24*window} {vd2} {24*window+edge} {vs2})
-
-Xdut a b cin cout sum vd1 vs1 vd2 vs2 fa_qr_1
-Ccout cout 0 {cload}
-Csum sum 0 {cload}
 
 .control
 set num_threads=1

@@ -1,0 +1,240 @@
+use dicla_char::rails::{self, Curve, Margins, Pair, RailsError, Widths};
+
+// ln I = ln(1 pA) + 30 v - 8 v^2, which rises up to 1.875 V; with the same
+// curve for both types the 1:R pair is centred on vdd / 2 and its swing is
+// ln(R) / (30 - 8 vdd)
+fn curve(name: &str, end: f64) -> Curve {
+    let steps = (end / 1e-3).round() as usize;
+    let volts: Vec<f64> = (0..=steps).map(|i| i as f64 * 1e-3).collect();
+    let amps = volts.iter().map(|v| (1e-12f64.ln() + 30.0 * v - 8.0 * v * v).exp()).collect();
+    Curve::new(name, volts, amps).unwrap()
+}
+
+fn margins(vil: f64, vih: f64) -> Margins {
+    Margins { vil, vih, low_vector: "000".into(), high_vector: "111".into() }
+}
+
+#[test]
+fn crossing_inside_the_sweep() {
+    let c = curve("n", 1.8);
+    let v = c.crossing(c.at(0.9).unwrap()).unwrap();
+    assert!((v - 0.9).abs() < 1e-9, "{v}");
+}
+
+#[test]
+fn crossing_just_past_the_top_fails() {
+    let c = curve("n", 1.8);
+    let top = c.at(1.8).unwrap();
+    assert!(c.crossing(top * (1.0 - 1e-9)).is_ok());
+    let error = c.crossing(top * (1.0 + 1e-6)).unwrap_err();
+    assert!(error.0.contains("ends at"), "{error}");
+}
+
+#[test]
+fn crossing_just_past_the_floor_fails() {
+    let c = curve("n", 1.8);
+    let floor = 100.0 * c.at(0.0).unwrap();
+    assert!(c.crossing(floor * (1.0 + 1e-6)).is_ok());
+    let error = c.crossing(floor * (1.0 - 1e-6)).unwrap_err();
+    assert!(error.0.contains("leakage floor"), "{error}");
+}
+
+#[test]
+fn reading_past_the_sweep_fails() {
+    let c = curve("n", 1.0);
+    assert!(c.at(1.0).is_ok());
+    assert!(c.at(1.0005).is_err());
+    assert!(c.at(-0.0005).is_err());
+}
+
+#[test]
+fn pair_matches_the_closed_form() {
+    let (n, p) = (curve("n", 1.8), curve("p", 1.8));
+    let pair = rails::solve_pair(&n, &p, 1.8, 150.0).unwrap();
+    let swing = 150f64.ln() / (30.0 - 8.0 * 1.8);
+    assert!((pair.swing() - swing).abs() < 1e-5, "{pair:?}");
+    assert!((pair.vs2 + pair.vd2 - 1.8).abs() < 1e-5, "{pair:?}");
+    let (nfet, pfet) = rails::on_off(&n, &p, 1.8, pair).unwrap();
+    assert!((nfet / 150.0 - 1.0).abs() < 1e-4 && (pfet / 150.0 - 1.0).abs() < 1e-4, "{nfet} {pfet}");
+}
+
+#[test]
+fn pair_past_the_sweep_fails() {
+    // the on level near 1.06 V lies past a sweep cut at 1.0 V
+    let (n, p) = (curve("n", 1.0), curve("p", 1.8));
+    assert!(rails::solve_pair(&n, &p, 1.8, 150.0).is_err());
+    // a ratio whose off level falls into the leakage floor
+    let (n, p) = (curve("n", 1.8), curve("p", 1.8));
+    let error = rails::solve_pair(&n, &p, 1.8, 1e9).unwrap_err();
+    assert!(error.0.contains("leakage floor"), "{error}");
+}
+
+#[test]
+fn curve_that_falls_above_the_floor_fails() {
+    let volts = vec![0.0, 0.1, 0.2, 0.3];
+    let amps = vec![1e-12, 1e-9, 0.9e-9, 1e-8];
+    assert!(Curve::new("n", volts.clone(), amps).is_err());
+    assert!(Curve::new("n", volts.clone(), vec![1e-12, 1e-9, 0.0, 1e-8]).is_err());
+    assert!(Curve::new("n", volts, vec![1e-12, 1e-9]).is_err());
+}
+
+#[test]
+fn fight_margins_follow_their_definition() {
+    let (n, p) = (curve("n", 1.8), curve("p", 1.8));
+    let pair = Pair { vs2: 0.6, vd2: 1.1 };
+    let widths = Widths { pullup: 2.0, pulldown: 0.65 };
+    let (up, down) = rails::fight(&n, &p, 1.8, pair, widths).unwrap();
+    let expected_up = (2.0 * p.at(1.2).unwrap() / 3.0) / (3.0 * 0.65 * n.at(0.6).unwrap());
+    let expected_down = (0.65 * n.at(1.1).unwrap() / 3.0) / (3.0 * 2.0 * p.at(0.7).unwrap());
+    assert!((up / expected_up - 1.0).abs() < 1e-12 && (down / expected_down - 1.0).abs() < 1e-12);
+}
+
+fn transfer(centre: f64, gain: f64, falling: bool) -> (Vec<f64>, Vec<f64>) {
+    let x: Vec<f64> = (0..=900).map(|i| i as f64 * 2e-3).collect();
+    let y = x
+        .iter()
+        .map(|v| {
+            let s = 0.9 * (1.0 - (gain * (v - centre) / 0.9).tanh());
+            if falling { 1.8 - s } else { s }
+        })
+        .collect();
+    (x, y)
+}
+
+#[test]
+fn unity_gain_of_a_known_transfer() {
+    // y = 0.9 (1 - tanh(g (x - c) / 0.9)) has slope -g sech^2(...), so the
+    // slope is one where cosh^2(g (x - c) / 0.9) = g
+    let (x, y) = transfer(0.8, 10.0, false);
+    let expected = 0.8 - 0.9 * (10f64.sqrt()).acosh() / 10.0;
+    let rising = rails::unity_gain_rising(&x, &[&y]).unwrap();
+    assert!((rising - expected).abs() < 1e-3, "{rising} against {expected}");
+    let falling = rails::unity_gain_falling(&x, &[&y]).unwrap();
+    assert!((falling - (1.6 - expected)).abs() < 1e-3, "{falling}");
+}
+
+#[test]
+fn unity_gain_takes_the_first_output_in_both_orders() {
+    let (x, early) = transfer(0.7, 10.0, false);
+    let (_, late) = transfer(0.9, 10.0, true);
+    let a = rails::unity_gain_rising(&x, &[&early, &late]).unwrap();
+    let b = rails::unity_gain_rising(&x, &[&late, &early]).unwrap();
+    assert_eq!(a, b);
+    assert!(a < 0.7, "{a}");
+    let a = rails::unity_gain_falling(&x, &[&early, &late]).unwrap();
+    let b = rails::unity_gain_falling(&x, &[&late, &early]).unwrap();
+    assert_eq!(a, b);
+    assert!(a > 0.9, "{a}");
+}
+
+#[test]
+fn unity_gain_missing_or_garbled_fails() {
+    let (x, flat) = transfer(0.8, 0.5, false);
+    assert!(rails::unity_gain_rising(&x, &[&flat]).is_err());
+    let (_, y) = transfer(0.8, 10.0, false);
+    assert!(rails::unity_gain_rising(&x[..100], &[&y]).is_err());
+    assert!(rails::unity_gain_rising(&x, &[]).is_err());
+}
+
+fn fixed(vil: f64, vih: f64) -> impl FnMut(Pair) -> Result<Margins, RailsError> {
+    move |_| Ok(margins(vil, vih))
+}
+
+const RULE: Pair = Pair { vs2: 0.6, vd2: 1.0 };
+
+#[test]
+fn margins_met_at_the_rule_leave_it() {
+    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.7, 0.9)).unwrap();
+    assert_eq!(widening.pair, RULE);
+    assert_eq!((widening.moved_vs2, widening.moved_vd2, widening.rounds), (false, false, 1));
+}
+
+#[test]
+fn exactly_thirteen_percent_passes_and_just_under_widens() {
+    let vil = RULE.vs2 + 0.13 * RULE.swing();
+    let vih = RULE.vd2 - 0.13 * RULE.swing();
+    let widening = rails::widen(RULE, 1.8, 0.13, fixed(vil, vih)).unwrap();
+    assert_eq!(widening.pair, RULE);
+    assert!(rails::meets(0.13, 0.13));
+    assert!(!rails::meets(0.1299, 0.13));
+
+    // a wider swing lowers the other margin's share, so that one has room here
+    let widening = rails::widen(RULE, 1.8, 0.13, fixed(vil - 1e-5, 0.9)).unwrap();
+    assert!(widening.moved_vs2 && !widening.moved_vd2);
+    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.7, vih + 1e-5)).unwrap();
+    assert!(widening.moved_vd2 && !widening.moved_vs2);
+}
+
+#[test]
+fn widening_moves_the_rail_of_the_binding_margin() {
+    // low margin 7.5%, high margin 25%: only Vs2 moves
+    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.63, 0.9)).unwrap();
+    assert!(widening.moved_vs2 && !widening.moved_vd2);
+    assert_eq!(widening.pair.vd2, RULE.vd2);
+    assert!(widening.pair.vs2 < RULE.vs2);
+    assert!(rails::meets(widening.margins.low_share(widening.pair), 0.13));
+    assert!((widening.margins.low_share(widening.pair) - 0.13).abs() < 1e-3);
+
+    // the other order: high margin 7.5%, low margin 25%: only Vd2 moves
+    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.7, 0.97)).unwrap();
+    assert!(widening.moved_vd2 && !widening.moved_vs2);
+    assert_eq!(widening.pair.vs2, RULE.vs2);
+    assert!(widening.pair.vd2 > RULE.vd2);
+    assert!(rails::meets(widening.margins.high_share(widening.pair), 0.13));
+}
+
+#[test]
+fn widening_settles_when_both_margins_start_short() {
+    // a higher Vd2 lowers the low unity-gain point, a lower Vs2 raises the high one
+    let measure = |pair: Pair| Ok(margins(0.95 - 0.3 * pair.vd2, 0.95 + 0.3 * (0.6 - pair.vs2)));
+    let widening = rails::widen(RULE, 1.8, 0.13, measure).unwrap();
+    let shares = (widening.margins.low_share(widening.pair), widening.margins.high_share(widening.pair));
+    assert!(rails::meets(shares.0, 0.13) && rails::meets(shares.1, 0.13), "{shares:?}");
+    assert!(widening.moved_vs2 && widening.moved_vd2 && widening.rounds > 2);
+    // the reported margins are those measured at the final pair
+    let again = measure(widening.pair).unwrap();
+    assert_eq!(again.vil, widening.margins.vil);
+}
+
+#[test]
+fn unreachable_margin_fails() {
+    let error = rails::widen(RULE, 1.8, 0.13, fixed(0.05, 0.9)).unwrap_err();
+    assert!(error.0.contains("above Vs1"), "{error}");
+    let error = rails::widen(RULE, 1.8, 0.13, fixed(0.7, 1.79)).unwrap_err();
+    assert!(error.0.contains("below Vd1"), "{error}");
+}
+
+#[test]
+fn a_first_proposal_past_vd1_is_measured_at_vd1() {
+    // the broken stage first asks for Vd2 above Vd1, then settles once Vs2 moves
+    let rule = Pair { vs2: 0.635, vd2: 0.8816 };
+    let measure = |pair: Pair| Ok(margins(0.583, if pair.vs2 > 0.6 { 1.51 } else { 0.75 }));
+    let widening = rails::widen(rule, 1.6, 0.13, measure).unwrap();
+    assert!(widening.history.iter().any(|(pair, _, _)| pair.vd2 == 1.6));
+    assert_eq!(widening.pair.vd2, rule.vd2);
+}
+
+#[test]
+fn measuring_failure_stops_the_widening() {
+    let error = rails::widen(RULE, 1.8, 0.13, |_| Err(RailsError("no unity-gain point".into()))).unwrap_err();
+    assert!(error.0.contains("no unity-gain"));
+}
+
+#[test]
+fn a_rail_moved_too_far_comes_back() {
+    // the stage fails at the rule's Vs2, so the first high unity-gain point
+    // is far off and Vd2 overshoots, then returns once Vs2 has moved
+    let rule = Pair { vs2: 0.635, vd2: 0.8816 };
+    let measure = |pair: Pair| Ok(margins(0.583, if pair.vs2 > 0.6 { 1.18 } else { 0.75 }));
+    let widening = rails::widen(rule, 1.6, 0.13, measure).unwrap();
+    assert!(widening.history.iter().any(|(pair, _, _)| pair.vd2 > 1.2));
+    assert_eq!(widening.pair.vd2, rule.vd2);
+    assert!((widening.margins.low_share(widening.pair) - 0.13).abs() < 1e-3);
+    assert!(widening.moved_vs2 && !widening.moved_vd2);
+}
+
+#[test]
+fn step_never_passes_the_rule() {
+    let next = rails::step(RULE, &margins(0.9, 0.7), 0.13, RULE);
+    assert_eq!(next, RULE);
+}
