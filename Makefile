@@ -38,6 +38,7 @@ unit:
 	@$(STAGE) cargo-test cargo test --release --workspace -j $(JOBS) -- --test-threads=$(JOBS)
 	@$(STAGE) bench-tests benches/cold_corner/test.sh
 	@$(STAGE) sizing-tests benches/sizing/test.sh
+	@$(STAGE) rails-tests benches/rails/test.sh
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit
 signoff:

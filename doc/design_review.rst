@@ -193,18 +193,16 @@ Second review
        every vector is right and the worst arc is 3.01 ns (10 fF load).
        The case holds, and is worse than filed: cold is not slower, it fails.
      - high
-     - Not fixed yet. Timing both temperatures would show the failure but not
-       cure it. The cure belongs to the rails rule or to the sizing of the
-       logic stage (the PMOS on current at the corner's Vs2 must beat the
-       NMOS leakage at its Vd2 by a stated factor), and that changes the
-       plan's inner-rails section, so it waits for the rails bench and a new
-       review. Until then the slow Liberty and signoff corner must be the
-       slower of ss at 100 C and at -40 C, measured, not assumed.
-     - ``benches/cold_corner/run.sh`` (schematic, ideal rails), run by
-       signoff as bench cold_corner with spec rows cold_wrong_outputs
-       (11 wrong output levels over the 25-step walk, limit 0),
-       cold_unmeasured_arcs (17, limit 0) and hot_wrong_outputs (0). The
-       first two stand in ``signoff/pending`` with their figures.
+     - Fixed by R14: the rails at each corner are widened until the logic
+       stage's shifted noise margins reach 13% of the swing. On its final
+       rails (0.539 and 0.882 V at ss, -40 C) fa_qr_1 gives every output
+       right, and its worst arc at -40 C is about 15 times that at 100 C, so
+       signoff's ss corner and the slow Liberty run at -40 C. cmp42_qr_1 is
+       not drawn yet, and its comparison stands in ``signoff/pending``.
+     - ``benches/cold_corner/run.sh`` on the final rails of the rails bench,
+       run by signoff with rows cold_wrong_outputs, hot_wrong_outputs,
+       cold_unmeasured_arcs (all 0) and slow_corner_cold (the cold worst arc
+       over the hot one, at least 1).
 
 Changed rails rule and sizing
 -----------------------------
@@ -232,7 +230,8 @@ were then built to cover them.
      - The rule's pair is widened at each corner until both shifted noise
        margins of the logic stage reach 13% of the swing (R16). The slow
        Liberty corner is the slower ss temperature, measured on the final
-       rails.
+       rails. With the recomputed ratio of 1:2000 and the drawn sizes, ss at
+       -40 C keeps the rule's pair with a 13.7% low margin.
      - The rails bench at all eight corners (``benches/rails/run.sh``, rows
        rails_* and skewed_*), and the cold-corner rows cold_wrong_outputs,
        cold_unmeasured_arcs and slow_corner_cold on the final rails.
@@ -244,7 +243,11 @@ were then built to cover them.
      - high
      - fa_qr_1 is sized by a schematic sweep of the ratio, the logic-stage
        widths and fingers, the series order and the buffers, with the kit's
-       fa_2 in the same bench and loads, and redrawn at the chosen point.
+       fa_2 in the same bench and loads, and redrawn at the chosen point
+       (1:2000, 0.75 um hvt PMOS, 0.42 um NMOS). No point within 24 sites
+       meets the delay: the drawn point has 845 and 916 ps against 427 and
+       460 ps, with 23.1 fJ against 41.7 fJ per operation, and the miss is
+       listed.
      - The sizing table in ``doc/inner_rails.rst`` (``benches/sizing/sweep.sh``
        and ``dicla sizing``, whose pick has unit cases with unequal delays and
        energies in both orders). Open: the energy study on extracted netlists.

@@ -4,23 +4,7 @@ set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 shared=$(cd "$here/../arcs" && pwd)
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-passed=0
-failed=0
-
-check() {
-    local name=$1 expected=$2 actual=$3 pattern=${4:-}
-    if [ "$actual" -ne "$expected" ]; then
-        echo "FAIL $name: exit $actual, expected $expected"
-        failed=$((failed + 1))
-    elif [ -n "$pattern" ] && ! grep -q -- "$pattern" "$scratch/out"; then
-        echo "FAIL $name: no line matching '$pattern'"
-        failed=$((failed + 1))
-    else
-        passed=$((passed + 1))
-    fi
-}
+. "$here/../check.sh"
 
 # synthetic arcs log: rails 0.6 and 1.1 V, every level on its rail, SUM
 # delays of 200 + k ps except 900 ps at step first and 800 ps at step second

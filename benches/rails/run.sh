@@ -11,9 +11,9 @@ out=${SIGNOFF_DIR:-$root/build}/rails
 
 # The rule's ratio and the logic-stage widths of fa_qr_1 as drawn: one series
 # hvt PMOS and one series NMOS, all fingers, for the fight margins.
-ratio=150
-pullup_width=1.0
-pulldown_width=0.65
+ratio=2000
+pullup_width=0.75
+pulldown_width=0.42
 
 # both widths must be those of every logic-stage device in the schematic
 if ! awk -v up=$pullup_width -v down=$pulldown_width '

@@ -3,23 +3,7 @@
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-passed=0
-failed=0
-
-check() {
-    local name=$1 expected=$2 actual=$3 pattern=${4:-}
-    if [ "$actual" -ne "$expected" ]; then
-        echo "FAIL $name: exit $actual, expected $expected"
-        failed=$((failed + 1))
-    elif [ -n "$pattern" ] && ! grep -q -- "$pattern" "$scratch/out"; then
-        echo "FAIL $name: no line matching '$pattern'"
-        failed=$((failed + 1))
-    else
-        passed=$((passed + 1))
-    fi
-}
+. "$here/../check.sh"
 
 # synthetic energy log: 100 operations of 10 ns after a first period of 10 ns
 cat > "$scratch/good.log" << 'EOF_LOG'

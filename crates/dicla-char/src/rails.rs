@@ -103,6 +103,12 @@ impl Pair {
     pub fn swing(&self) -> f64 {
         self.vd2 - self.vs2
     }
+
+    /// The pair on the 0.1 mV grid, each rail rounded outward, so that both
+    /// ratios stay at or above those of the exact pair.
+    pub fn outward(&self) -> Pair {
+        Pair { vs2: grid_down(self.vs2), vd2: grid_up(self.vd2) }
+    }
 }
 
 /// The pair where each device type has exactly the given on/off ratio:
@@ -234,6 +240,15 @@ pub struct Widening {
 /// the next proposal lies within 0.5 mV of it.
 const GRID: f64 = 1e-4;
 const SETTLED: f64 = 5e-4;
+
+// A value already on the grid stays there despite its last bits.
+fn grid_down(volts: f64) -> f64 {
+    (volts / GRID + 1e-6).floor() * GRID
+}
+
+fn grid_up(volts: f64) -> f64 {
+    (volts / GRID - 1e-6).ceil() * GRID
+}
 const ROUNDS: usize = 24;
 
 /// The next pair to measure. A short margin moves its own rail to where it
@@ -243,14 +258,15 @@ const ROUNDS: usize = 24;
 /// rule's pair, never past it, because a rail moved while the other margin
 /// was far off can overshoot.
 pub fn step(pair: Pair, margins: &Margins, target: f64, rule: Pair) -> Pair {
-    let vs2 = ((margins.vil - target * pair.vd2) / (1.0 - target) / GRID).floor() * GRID;
-    let vd2 = ((margins.vih - target * pair.vs2) / (1.0 - target) / GRID).ceil() * GRID;
+    let vs2 = grid_down((margins.vil - target * pair.vd2) / (1.0 - target));
+    let vd2 = grid_up((margins.vih - target * pair.vs2) / (1.0 - target));
     Pair { vs2: vs2.min(rule.vs2), vd2: vd2.max(rule.vd2) }
 }
 
-/// Widens `rule` until both margins reach `target` of the swing, measuring
-/// the stage again at every proposal, because moving one rail changes the
-/// swing and the other margin's unity-gain point.
+/// Widens `rule`, first rounded outward to the grid, until both margins
+/// reach `target` of the swing, measuring the stage again at every proposal,
+/// because moving one rail changes the swing and the other margin's
+/// unity-gain point.
 pub fn widen(
     rule: Pair,
     vdd: f64,
@@ -260,7 +276,8 @@ pub fn widen(
     if !(target > 0.0 && target < 0.5) {
         return fail(format!("margin target {target} must lie between 0 and one half of the swing"));
     }
-    let mut pair = rule;
+    let start = rule.outward();
+    let mut pair = start;
     let mut history = Vec::new();
     for round in 1..=ROUNDS {
         let margins = measure(pair)?;
@@ -268,13 +285,13 @@ pub fn widen(
         history.push((pair, low, high));
         // a proposal past Vs1 or Vd1 is measured at the outer rail, because
         // a first proposal from a stage that does not restore can overshoot
-        let mut next = step(pair, &margins, target, rule);
+        let mut next = step(pair, &margins, target, start);
         next.vs2 = next.vs2.max(0.0);
         next.vd2 = next.vd2.min(vdd);
         let settled = (next.vs2 - pair.vs2).abs() < SETTLED && (next.vd2 - pair.vd2).abs() < SETTLED;
         let met = (meets(low, target), meets(high, target));
         if settled && met.0 && met.1 {
-            let (moved_vs2, moved_vd2) = (pair.vs2 != rule.vs2, pair.vd2 != rule.vd2);
+            let (moved_vs2, moved_vd2) = (pair.vs2 != start.vs2, pair.vd2 != start.vd2);
             return Ok(Widening { rule, pair, margins, rounds: round, moved_vs2, moved_vd2, history });
         }
         // a short margin always moves its rail, unless the rail is at Vs1 or Vd1

@@ -34,6 +34,8 @@ pub struct Solution {
     pub on_off: (f64, f64),
     pub rule_on_off: (f64, f64),
     pub fight: (f64, f64),
+    /// per um at the final pair: nfet on and off, hvt pfet on and off
+    pub currents: [f64; 4],
     pub sweeps: usize,
 }
 
@@ -278,6 +280,7 @@ pub fn solve(setup: &Setup, stage: &Stage) -> Result<Solution, RailsError> {
         on_off: rails::on_off(&nfet, &pfet, vdd, pair)?,
         rule_on_off: rails::on_off(&nfet, &pfet, vdd, rule)?,
         fight: rails::fight(&nfet, &pfet, vdd, pair, stage.widths)?,
+        currents: [nfet.at(pair.vd2)?, nfet.at(pair.vs2)?, pfet.at(vdd - pair.vs2)?, pfet.at(vdd - pair.vd2)?],
         widening,
         sweeps: bench.sweeps,
     })
@@ -306,6 +309,10 @@ impl Solution {
             ("noise_margin_high_pct", margins.1),
             ("fight_up", self.fight.0),
             ("fight_down", self.fight.1),
+            ("nfet_on_ua", 1e6 * self.currents[0]),
+            ("nfet_off_ua", 1e6 * self.currents[1]),
+            ("pfet_on_ua", 1e6 * self.currents[2]),
+            ("pfet_off_ua", 1e6 * self.currents[3]),
             ("vs2_widened_mv", 1e3 * (w.rule.vs2 - w.pair.vs2)),
             ("vd2_widened_mv", 1e3 * (w.pair.vd2 - w.rule.vd2)),
         ]

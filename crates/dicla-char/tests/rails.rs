@@ -238,3 +238,15 @@ fn step_never_passes_the_rule() {
     let next = rails::step(RULE, &margins(0.9, 0.7), 0.13, RULE);
     assert_eq!(next, RULE);
 }
+
+#[test]
+fn final_pair_keeps_the_rule_ratio() {
+    let (n, p) = (curve("n", 1.8), curve("p", 1.8));
+    let rule = rails::solve_pair(&n, &p, 1.8, 2000.0).unwrap();
+    let widening = rails::widen(rule, 1.8, 0.13, |pair: Pair| Ok(margins(pair.vs2 + 0.1, pair.vd2 - 0.1))).unwrap();
+    assert!(!widening.moved_vs2 && !widening.moved_vd2);
+    assert!(widening.pair.vs2 <= rule.vs2 && widening.pair.vd2 >= rule.vd2);
+    let (nfet, pfet) = rails::on_off(&n, &p, 1.8, widening.pair).unwrap();
+    assert!(nfet >= 2000.0 && pfet >= 2000.0, "{nfet} {pfet}");
+    assert!(nfet < 2000.0 * 1.05 && pfet < 2000.0 * 1.05, "{nfet} {pfet}");
+}

@@ -74,7 +74,7 @@ pub fn run(args: &SizingArgs) -> Result<(), String> {
             format!("{} fJ", value(point, "energy_sr_fo4_fj", 1)),
             format!("{} fJ", value(point, "energy_ideal_fo4_fj", 1)),
             format!("{} fJ", value(point, "energy_dyn_sr_fo4_fj", 1)),
-            format!("{} nW", value(point, "static_sr_nw", 0)),
+            format!("{} nW", value(point, "static_sr_nw", 2)),
             if point.margins_met() { "met".into() } else { "missed".into() },
         ]);
     }
@@ -92,11 +92,12 @@ pub fn run(args: &SizingArgs) -> Result<(), String> {
         format!("{} fJ", value(&kit, "energy_sr_fo4_fj", 1)),
         format!("{} fJ", value(&kit, "energy_ideal_fo4_fj", 1)),
         format!("{} fJ", value(&kit, "energy_dyn_sr_fo4_fj", 1)),
-        format!("{} nW", value(&kit, "static_sr_nw", 0)),
+        format!("{} nW", value(&kit, "static_sr_nw", 2)),
         "".into(),
     ]);
 
     let best = &points[choice.index];
+    println!();
     println!();
     println!("# chosen point {}", best.name);
     println!("meets_target = {}", u8::from(choice.meets_target));

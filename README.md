@@ -13,6 +13,8 @@ Dicla is also the Rust kit that builds the library. It compiles each cell from a
 
 The committed LEF in `lef/` is generated: after a change to a template or a stick source, `make views` copies `build/lef/` over it, and the change is committed with the source. signoff's rebuilt check fails while the two differ.
 
+The sizing sweep of fa_qr_1 beside the kit's fa_2, `benches/sizing/sweep.sh`, is a study run by hand rather than in CI, because it takes about 7 minutes a point on two cores. `doc/inner_rails.rst` holds its table. signoff runs the rails bench (`benches/rails/run.sh`) at all eight corners on every run.
+
 Each stage prints its wall time. `JOBS` sets the cargo jobs and test threads (2 by default). CI runs `.ci/run`, which checks for the tools below, installs the ones that Debian serves, and runs `make test` within 60 minutes.
 
 ## Tools
