@@ -138,19 +138,34 @@ impl Bench<'_> {
         self.probes().iter().map(|p| Ok(table.column(p)?)).collect()
     }
 
-    /// The low inputs rise from 0 to the high level together.
+    /// Unity-gain point of one vector, with the other level held and the
+    /// swept inputs moving together from `from` to `to`; `falling` scans the
+    /// transfer from its top, for high inputs that fall.
+    fn unity_point(&mut self, vector: &str, level: f64, span: (f64, f64, f64), falling: bool) -> Result<f64, RailsError> {
+        let (held, swept) = if falling { ("vlo", "vhi") } else { ("vhi", "vlo") };
+        let (from, to, step) = span;
+        self.select(vector)?;
+        self.session.run(&[&format!("alter {held} dc = {level}")])?;
+        let sweep = format!("dc {swept} {from:.5} {to:.5} {step}");
+        let table = self.table(&format!("{swept}_{vector}_{}", self.sweeps), &sweep, &self.probes())?;
+        let x = table.sweep(from, to, step)?.to_vec();
+        let outputs = self.outputs(&table)?;
+        let point = if falling {
+            rails::unity_gain_falling(&x, &outputs)
+        } else {
+            rails::unity_gain_rising(&x, &outputs)
+        };
+        let direction = if falling { "high inputs falling" } else { "low inputs rising" };
+        point.map_err(|e| RailsError(format!("vector {vector} with its {direction}: {e}")))
+    }
+
+    /// The lowest unity-gain point of every vector with a low input, those
+    /// inputs rising from 0 to the last step below Vd2.
     fn vil(&mut self, vd2: f64) -> Result<(f64, String), RailsError> {
+        let end = (vd2 / TRANSFER_STEP).floor() * TRANSFER_STEP;
         let mut lowest: Option<(f64, String)> = None;
         for vector in VECTORS.iter().filter(|v| v.contains('0')) {
-            self.select(vector)?;
-            self.session.run(&[&format!("alter vhi dc = {vd2}")])?;
-            // the sweep ends on the last step below the high level
-            let end = (vd2 / TRANSFER_STEP).floor() * TRANSFER_STEP;
-            let sweep = format!("dc vlo 0 {end:.4} {TRANSFER_STEP}");
-            let table = self.table(&format!("low_{vector}"), &sweep, &self.probes())?;
-            let x = table.sweep(0.0, end, TRANSFER_STEP)?.to_vec();
-            let point = rails::unity_gain_rising(&x, &self.outputs(&table)?)
-                .map_err(|e| RailsError(format!("vector {vector} with its low inputs rising: {e}")))?;
+            let point = self.unity_point(vector, vd2, (0.0, end, TRANSFER_STEP), false)?;
             if lowest.as_ref().is_none_or(|(v, _)| point < *v) {
                 lowest = Some((point, vector.to_string()));
             }
@@ -158,34 +173,26 @@ impl Bench<'_> {
         Ok(lowest.expect("seven vectors hold a low input"))
     }
 
-    /// The high inputs fall from vdd to the low level together.
+    /// The highest unity-gain point of every vector with a high input, those
+    /// inputs falling from vdd to the first step above Vs2.
     fn vih(&mut self, vs2: f64) -> Result<(f64, String), RailsError> {
+        let start = (vs2 / TRANSFER_STEP).ceil() * TRANSFER_STEP;
         let mut highest: Option<(f64, String)> = None;
         for vector in VECTORS.iter().filter(|v| v.contains('1')) {
-            self.select(vector)?;
-            self.session.run(&[&format!("alter vlo dc = {vs2}")])?;
-            // the sweep starts on the first step above the low level
-            let start = (vs2 / TRANSFER_STEP).ceil() * TRANSFER_STEP;
-            let sweep = format!("dc vhi {start:.4} {} {TRANSFER_STEP}", self.vdd);
-            let table = self.table(&format!("high_{vector}"), &sweep, &self.probes())?;
-            let x = table.sweep(start, self.vdd, TRANSFER_STEP)?.to_vec();
-            let point = rails::unity_gain_falling(&x, &self.outputs(&table)?)
-                .map_err(|e| RailsError(format!("vector {vector} with its high inputs falling: {e}")))?;
+            let point = self.unity_point(vector, vs2, (start, self.vdd, TRANSFER_STEP), true)?;
             if highest.as_ref().is_none_or(|(v, _)| point > *v) {
                 highest = Some((point, vector.to_string()));
             }
         }
         Ok(highest.expect("seven vectors hold a high input"))
     }
-}
 
-impl Bench<'_> {
     /// Drain currents at the final pair from operating points, a second
     /// simulation beside the interpolated sweep.
     fn check_currents(&mut self, nfet: &Curve, pfet: &Curve, pair: Pair) -> Result<(), RailsError> {
         let points = [
-            ("nfet", pair.vs2, "-i(vndrain)", nfet),
-            ("nfet", pair.vd2, "-i(vndrain)", nfet),
+            ("nfet_01v8", pair.vs2, "-i(vndrain)", nfet),
+            ("nfet_01v8", pair.vd2, "-i(vndrain)", nfet),
             ("pfet_01v8_hvt", self.vdd - pair.vd2, "i(vpdrain)", pfet),
             ("pfet_01v8_hvt", self.vdd - pair.vs2, "i(vpdrain)", pfet),
         ];
@@ -206,31 +213,21 @@ impl Bench<'_> {
         Ok(())
     }
 
-    /// The binding unity-gain points again, on a four times finer step
-    /// around the found one.
+    /// The binding unity-gain points again, on a four times finer step over
+    /// 40 mV around each. A point on the first step of that window means the
+    /// slope was already one where the window starts, which also fails.
     fn check_unity(&mut self, widening: &Widening) -> Result<(), RailsError> {
         let (pair, margins) = (widening.pair, &widening.margins);
         let fine = TRANSFER_STEP / 4.0;
-        let probes = self.probes();
         let runs = [
-            (margins.low_vector.clone(), "vhi", pair.vd2, "vlo", margins.vil, false),
-            (margins.high_vector.clone(), "vlo", pair.vs2, "vhi", margins.vih, true),
+            (margins.low_vector.clone(), pair.vd2, margins.vil, false),
+            (margins.high_vector.clone(), pair.vs2, margins.vih, true),
         ];
-        for (vector, held, level, swept, point, downward) in runs {
-            self.select(&vector)?;
-            self.session.run(&[&format!("alter {held} dc = {level}")])?;
+        for (vector, level, point, falling) in runs {
             let from = ((point - 0.02) / fine).round() * fine;
             let to = from + 80.0 * fine;
-            let sweep = format!("dc {swept} {from:.5} {to:.5} {fine}");
-            let table = self.table(&format!("check_{swept}_{vector}"), &sweep, &probes)?;
-            let x = table.sweep(from, to, fine)?.to_vec();
-            let outputs = self.outputs(&table)?;
-            let found = if downward {
-                rails::unity_gain_falling(&x, &outputs)?
-            } else {
-                rails::unity_gain_rising(&x, &outputs)?
-            };
-            let edge = if downward { to - fine } else { from + fine };
+            let found = self.unity_point(&vector, level, (from, to, fine), falling)?;
+            let edge = if falling { to - fine } else { from + fine };
             if (found - edge).abs() < fine || (found - point).abs() > 1e-3 {
                 return Err(RailsError(format!(
                     "vector {vector}: the unity-gain point is {point:.4} V on the sweep and {found:.4} V on the finer one"
