@@ -39,6 +39,7 @@ unit:
 	@$(STAGE) bench-tests benches/cold_corner/test.sh
 	@$(STAGE) sizing-tests benches/sizing/test.sh
 	@$(STAGE) rails-tests benches/rails/test.sh
+	@$(STAGE) lsr-tests benches/lsr_1/test.sh
 
 # The pending list is printed whatever the verdict, and the verdict decides the exit
 signoff:

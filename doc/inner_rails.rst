@@ -200,10 +200,12 @@ four copies of the same cell). Energy is per operation over 100 vectors from
 a fixed LFSR seed, one every 10 ns, with a fanout of four. The
 series-regulated figure (SR) counts all charge drawn from Vd1 and Vd2 at
 1.8 V, and the ideal one sums V x Q over the four rails. The dynamic part is
-the SR energy less the mean static power times 10 ns. The kit's
-sky130_fd_sc_hd__fa_2 stands in the last row, from the PDK's SPICE netlist
-with full-swing inputs, the same loads and the same vectors. All of it is at
-schematic level with ideal input ramps.
+the SR energy less the mean static power times 10 ns. The last two rows hold
+two full-swing adders with inputs from 0 to 1.8 V, the same kind of loads and
+the same vectors: the kit's sky130_fd_sc_hd__fa_2 from the PDK's SPICE
+netlist, and the library's own fa_2 (``cells/fa_2/fa_2.spice``), whose fanout
+load is four copies of fa_2. All of it is at schematic level with ideal input
+ramps.
 
 The table is printed by ``dicla sizing`` from the runs of ``sweep.sh`` on
 2026-12-19, about 7 minutes a point on two cores. The rails of base and p2650
@@ -213,6 +215,10 @@ rounded to 0.1 mV, which moves no figure here by more than 0.1%. "missed"
 means the rails bench could not solve a corner. At 1:5000 and above the hvt
 pfet's off level at ss, -40 C falls below 100 times its Vgs = 0 current, where
 the solver takes no crossing, and at 1:10000 the same holds at fs, 100 C.
+The fa_2 row comes from a later run, on 2026-12-20 with one ngspice process
+at a time::
+
+    JOBS=1 benches/sizing/measure.sh build/sizing/fa_2/measure fa_2 cells/fa_2/fa_2.spice 0 1.8
 
 .. list-table::
    :header-rows: 1
@@ -502,6 +508,21 @@ the solver takes no crossing, and at 1:10000 the same holds at fs, 100 C.
      - 41.7 fJ
      - 0.04 nW
      - 
+   * - fa_2
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 0 / 1.8
+     - 352 ps
+     - 406 ps
+     - 39.0 fJ
+     - 39.0 fJ
+     - 39.0 fJ
+     - 0.04 nW
+     - 
 
 The trends are plain. A wider logic stage is faster at 10 fF but slower at
 a fanout of four, because the load is four of its own inputs: the 2.65 um
@@ -514,18 +535,44 @@ the base sizes falls from 544 to 162 nW.
 
 No point within 24 sites meets the target of a worst delay no longer than
 the kit's fa_2 at both loads with less energy. Every point is about twice as
-slow as fa_2, because the logic stage's on current with reduced-swing inputs
-is a fraction of what full-swing inputs give (42.8 against 134 uA/um of
-hvt PMOS at tt). So the best energy-delay point at a fanout of four is drawn:
-s2000, with 0.75 um hvt PMOS and 0.42 um NMOS at 1:2000. Its worst arcs are
-845 ps at 10 fF and 916 ps at a fanout of four, against 427 and 460 ps for
-fa_2 (1.98 and 1.99 times), and it takes 23.1 fJ per operation against
-41.7 fJ (0.55 times). The miss stands in ``signoff/pending`` with these
-figures. s5000 was faster still at tt (748 and 815 ps for 23.9 fJ), but the
-rails bench could not solve 1:5000 at ss, -40 C, so it was not eligible.
+slow as the kit's fa_2, because the logic stage's on current with
+reduced-swing inputs is a fraction of what full-swing inputs give (42.8
+against 134 uA/um of hvt PMOS at tt). So the best energy-delay point at a
+fanout of four is drawn: s2000, with 0.75 um hvt PMOS and 0.42 um NMOS at
+1:2000. Its worst arcs are 845 ps at 10 fF and 916 ps at a fanout of four,
+against 427 and 460 ps for the kit's fa_2 (1.98 and 1.99 times), and it
+takes 23.1 fJ per operation against 41.7 fJ (0.55 times). The miss stands in
+``signoff/pending`` with these figures. s5000 was faster still at tt (748
+and 815 ps for 23.9 fJ), but the rails bench could not solve 1:5000 at ss,
+-40 C, so it was not eligible.
 
 The cell keeps its width of 18 sites (45.04 um^2). Only the widths of the
 logic-stage diffusion rows changed in ``cells/fa_qr_1/fa_qr_1.stick``.
+
+The library's own fa_2 has the mirror stage of fa_qr_1 with the kit's fa_2
+widths (0.42 um NMOS, 0.64 um hvt PMOS), all on Vd1 and Vs1. Each output is
+driven by one inverter of a 0.65 um NMOS and a 1.3 um hvt PMOS, where the
+kit's cell has two fingers of 0.65 and 1.0 um.
+
+=================== ============= ======================= =========
+Figure              s2000         sky130_fd_sc_hd__fa_2   fa_2
+=================== ============= ======================= =========
+Delay 10 fF         844.5 ps      427.3 ps                351.6 ps
+Delay FO4           916.4 ps      459.7 ps                406.2 ps
+E FO4 (SR)          23.06 fJ      41.74 fJ                38.96 fJ
+Static (SR)         95.42 nW      0.045 nW                0.035 nW
+=================== ============= ======================= =========
+
+The worst arcs of fa_2 are 18% shorter than those of the kit's fa_2 at 10 fF
+and 12% shorter at a fanout of four, for 7% less energy. Against fa_2, s2000
+takes 2.40 and 2.26 times as long and 0.59 times the energy. The worst arc of
+both full-swing cells is B fall to SUM rise with A = 1 and CIN = 0. In it cob
+rises through two series 0.64 um PMOS, and then sb falls through two series
+0.42 um NMOS. Both nodes carry the gates of an output inverter, 1.95 um wide
+in fa_2 against 3.3 um in the kit's cell, so the mirror stage switches them
+sooner. The smaller inverter also drives less current, which is why the lead
+shrinks at the larger load. Neither netlist has diffusion areas or wiring,
+so the layout of fa_2 can still move these figures.
 
 
 The slow corner
@@ -569,19 +616,22 @@ ss, -40 C    0.199 - 0.020 uA             0.180 uA  29.9 (bench 28.0)
 
 The energy figures were checked against the load's C V once, with
 ``benches/sizing/check.sh`` at the first sizes and the 1:150 pair (0.614 and
-1.114 V). Going from 10 fF to 100 fF on each output must add (rising edges)
-x 90 fF x swing on the rail that pulls the outputs up and (falling edges) x
-90 fF x swing on the one that pulls them down. The 100 vectors hold 46
+1.114 V), and for fa_2 on 2026-12-20. Going from 10 fF to 100 fF on each
+output must add (rising edges) x 90 fF x swing on the rail that pulls the
+outputs up and (falling edges) x 90 fF x swing on the one that pulls them
+down. The 100 vectors hold 46
 rising and 45 falling output edges.
 
-========= ====== =========== =========== =======
-Cell      Rail   Measured    Expected    Ratio
-========= ====== =========== =========== =======
-fa_qr_1   Vd2    2077.52 fC  2070.00 fC  1.0036
-fa_qr_1   Vs2    2035.67 fC  2025.00 fC  1.0053
-fa_2      Vd1    7463.47 fC  7452.00 fC  1.0015
-fa_2      Vs1    7453.56 fC  7290.00 fC  1.0224
-========= ====== =========== =========== =======
+===================== ====== =========== =========== =======
+Cell                  Rail   Measured    Expected    Ratio
+===================== ====== =========== =========== =======
+fa_qr_1               Vd2    2077.52 fC  2070.00 fC  1.0036
+fa_qr_1               Vs2    2035.67 fC  2025.00 fC  1.0053
+sky130_fd_sc_hd__fa_2 Vd1    7463.47 fC  7452.00 fC  1.0015
+sky130_fd_sc_hd__fa_2 Vs1    7453.56 fC  7290.00 fC  1.0224
+fa_2                  Vd1    7491.73 fC  7452.00 fC  1.0053
+fa_2                  Vs1    7360.65 fC  7290.00 fC  1.0097
+===================== ====== =========== =========== =======
 
 Every solution of the rails bench checks itself twice more: operating points
 at the final pair give the four device currents within 1% of the

@@ -173,8 +173,12 @@ as body. The well-side limits come from difftap.9 (0.34 from NMOS diffusion to
 either well) and difftap.8 (0.18 of well around PMOS diffusion). The edge-side
 limits keep 0.235 from the cell's bottom and top edges, so diffusions of
 flipped rows are 0.47 apart. The ngap band is for a second NMOS row and carries
-its own nsdm, 2.645 to 3.485, drawn across the cell when a row uses it. Wider
-devices take more fingers.
+its own nsdm, 2.645 to 3.485, around its diffusion. That nsdm lies 0.27 um
+above the tap's buffer n-tap island and 0.215 um below its logic n-tap
+island, so next to a tap it must end at least 0.32 um inside the cell's side
+(nsd.2 corner to corner). A strip that ends on the last boundary of a cell
+fails DRC beside tap_1, which is why fa_2 draws no ngap row. Wider devices
+take more fingers.
 
 Pins and taps
 -------------
@@ -206,17 +210,27 @@ one of them or names an unknown one. For a poly contact the compiler keeps
 Cell areas
 ----------
 
-The areas of the first two cells below are the figures ``tap_1.area_um2`` and
-``fa_qr_1.area_um2`` that ``signoff run signoff/dicla.toml --only lvs`` prints.
-The kit's full adder is taken from the SIZE line of ``sky130_fd_sc_hd.lef``.
+The areas below are the figures ``CELL.area_um2`` that ``signoff run
+signoff/dicla.toml --only lvs`` printed on 2026-12-20. The kit's full adder is
+taken from the SIZE line of ``sky130_fd_sc_hd.lef``.
 
 =====================  =====  ============  =========
 Cell                   Sites  Size          Area um^2
 =====================  =====  ============  =========
 tap_1                  1      0.46 x 5.44   2.50
+lsr_1                  4      1.84 x 5.44   10.01
 fa_qr_1                18     8.28 x 5.44   45.04
+fa_2                   18     8.28 x 5.44   45.04
 sky130_fd_sc_hd__fa_2  18     8.28 x 2.72   22.52
 =====================  =====  ============  =========
 
-fa_qr_1 is as wide as the kit's fa_2 on a row twice as tall, so it takes twice
-the area.
+fa_qr_1 and fa_2 are as wide as the kit's fa_2 on a row twice as tall, so they
+take twice its area. Both hold the same 24-transistor mirror stage in twelve
+gate columns. fa_qr_1 spends the remaining columns on its two buffers, and
+fa_2 on its two output inverters, each of one finger. The kit's fa_2 drives
+with two fingers of 0.65 um NMOS and 1.0 um PMOS on each output, while ours
+has one 0.65 um NMOS and one 1.3 um PMOS, because the router cannot bring an
+output up between two gate contacts of its own input next to the mirror stage
+(it does so in a cell that holds the two inverters alone). Two fingers would
+also make the cell 20 sites wide, since the strips of the mirror stage and of
+the inverters have different widths and must keep 0.27 um apart.

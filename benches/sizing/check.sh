@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Hand check of the energy bench: extra load charge on each output rail against C V
-# usage: benches/sizing/check.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
+# usage: [JOBS=N] benches/sizing/check.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
 set -u
 . "$(dirname "$0")/common.sh"
 
@@ -15,16 +15,16 @@ small=$(energy energy_10f "" "$charges") || { echo "$small"; exit 1; }
 large=$(energy energy_100f "" "$charges") || { echo "$large"; exit 1; }
 
 # Output edges follow from the vector list and the adder's function. The
-# kit's outputs swing the outer rails, fa_qr_1's the inner ones.
+# full-swing cells drive their outputs on the outer rails, fa_qr_1 on the
+# inner ones.
 read -r rises falls < <(awk '{ carry = $2 + $3 + $4 >= 2; total = ($2 + $3 + $4) % 2 }
     NR > 1 { rises += (carry > lastcarry) + (total > lasttotal); falls += (carry < lastcarry) + (total < lasttotal) }
     { lastcarry = carry; lasttotal = total }
     END { print rises + 0, falls + 0 }' "$out/vectors.txt")
-if [ "$cell" = fa_qr_1 ]; then
-    high_rail=Vd2 low_rail=Vs2 swing=$(awk -v low="$low" -v high="$high" 'BEGIN { print high - low }')
-else
-    high_rail=Vd1 low_rail=Vs1 swing=1.8
-fi
+case $cell in
+    fa_qr_1) high_rail=Vd2 low_rail=Vs2 swing=$(awk -v low="$low" -v high="$high" 'BEGIN { print high - low }') ;;
+    fa_2 | sky130_fd_sc_hd__fa_2) high_rail=Vd1 low_rail=Vs1 swing=1.8 ;;
+esac
 echo "output edges: $rises rising, $falls falling, swing $swing V"
 
 printf '%s\n%s\n' "$small" "$large" | awk -v rises=$rises -v falls=$falls -v swing=$swing \

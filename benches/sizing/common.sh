@@ -7,6 +7,7 @@ status=0
 operations=100
 period=10e-9
 number='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
+parallel=${JOBS:-2}
 
 fail() {
     echo "ERROR $*"
@@ -28,9 +29,13 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130
     exit 1
 fi
 case $cell in
-    fa_qr_1 | sky130_fd_sc_hd__fa_2) ;;
-    *) echo "ERROR cell $cell is neither fa_qr_1 nor sky130_fd_sc_hd__fa_2"; exit 2 ;;
+    fa_qr_1 | fa_2 | sky130_fd_sc_hd__fa_2) ;;
+    *) echo "ERROR cell $cell is not fa_qr_1, fa_2 or sky130_fd_sc_hd__fa_2"; exit 2 ;;
 esac
+if [[ ! $parallel =~ ^[1-9][0-9]*$ ]]; then
+    echo "ERROR JOBS=$parallel is not a positive count of ngspice runs"
+    exit 2
+fi
 [ -f "$netlist" ] || { echo "ERROR $netlist not found"; exit 1; }
 if [[ ! $low =~ $number || ! $high =~ $number ]] || ! awk -v low="$low" -v high="$high" 'BEGIN { exit !(low + 0 < high + 0) }'; then
     echo "ERROR input levels $low and $high are not two numbers, low before high"
@@ -76,7 +81,7 @@ awk 'function level(bit) { return bit ? "{vd2}" : "{vs2}" }
 # pins A B CIN COUT SUM VD1 VS1 VD2 VS2: an instance of the cell on those nodes
 pins() {
     case $cell in
-        fa_qr_1) echo "$1 $2 $3 $4 $5 $6 $7 $8 $9 fa_qr_1" ;;
+        fa_qr_1 | fa_2) echo "$1 $2 $3 $4 $5 $6 $7 $8 $9 $cell" ;;
         *) echo "$1 $2 $3 $7 $7 $6 $6 $4 $5 $cell" ;;
     esac
 }
@@ -122,6 +127,10 @@ setup() {
 
 # simulate NAME DECK: runs in the background, leaves DECK.log and DECK.rc
 simulate() {
+    # at most JOBS runs at a time
+    while [ "$(jobs -r -p | wc -l)" -ge "$parallel" ]; do
+        wait -n
+    done
     (cd "$out/$1" && ngspice -b "$2.spice" > "$2.log" 2>&1; echo $? > "$2.rc") &
 }
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Delay, energy and static power of one full adder at tt, one point of the sizing sweep
-# usage: benches/sizing/measure.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
+# usage: [JOBS=N] benches/sizing/measure.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
 set -u
 . "$(dirname "$0")/common.sh"
 misses='expected [01]$|% of the swing, limit|not measured|never settled|should hold but crossed|of 36 arcs measured'
@@ -10,10 +10,8 @@ for load in 10f fo4; do
     setup energy_$load energy $load
 done
 
-# At most two ngspice processes at a time.
 simulate arcs_10f arcs
 simulate arcs_fo4 arcs
-wait
 simulate energy_10f energy
 simulate energy_fo4 energy
 wait

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sizing sweep of fa_qr_1 at tt, with the kit's fa_2 beside it
+# Sizing sweep of fa_qr_1 at tt, with the kit's fa_2 and our own fa_2 beside it
 # usage: benches/sizing/sweep.sh [POINTS_FILE [OUT_DIR]]
 set -u
 
@@ -9,20 +9,30 @@ points=${1:-$here/points.txt}
 out=${2:-$root/build/sizing}
 dicla=$root/target/release/dicla
 kit=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+baseline=$root/cells/fa_2/fa_2.spice
 corners="tt ss_hot ss_cold ff fs_hot fs_cold sf_hot sf_cold"
 status=0
 
 [ -x "$dicla" ] || { echo "ERROR $dicla is not built (make kit)"; exit 1; }
 [ -f "$kit" ] || { echo "ERROR no kit SPICE at $kit"; exit 1; }
 [ -f "$points" ] || { echo "ERROR $points not found"; exit 1; }
-
-# the kit's adder, full-swing inputs
-mkdir -p "$out/kit"
-if ! "$here/measure.sh" "$out/kit/measure" sky130_fd_sc_hd__fa_2 "$kit" 0 1.8 > "$out/kit/figures.txt"; then
-    cat "$out/kit/figures.txt"
-    echo "ERROR the kit's fa_2 did not measure"
+[ -f "$baseline" ] || { echo "ERROR $baseline not found"; exit 1; }
+if awk '$1 == "kit" || $1 == "fa_2" { named = 1 } END { exit !named }' "$points"; then
+    echo "ERROR $points names a point kit or fa_2, the folders of the reference cells"
     exit 1
 fi
+
+# reference FOLDER CELL NETLIST: a full-swing adder, measured once a sweep
+reference() {
+    mkdir -p "$out/$1"
+    if ! "$here/measure.sh" "$out/$1/measure" "$2" "$3" 0 1.8 < /dev/null > "$out/$1/figures.txt"; then
+        cat "$out/$1/figures.txt"
+        echo "ERROR $2 did not measure"
+        exit 1
+    fi
+}
+reference kit sky130_fd_sc_hd__fa_2 "$kit"
+reference fa_2 fa_2 "$baseline"
 
 while read -r name ratio wp mp wn mn order wbp wbn sites; do
     case $name in '' | '#'*) continue ;; esac

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Short tests of energy.awk, vectors.awk and measure.sh's input checks; nothing is simulated.
+# Short tests of energy.awk, vectors.awk, measure.sh's input checks and its wiring of fa_2; nothing is simulated.
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -108,8 +108,8 @@ measure() {
 }
 measure fa_qr_1 "$here/fa_qr_1_cin_out.spice" 0.614
 check "too few arguments" 2 $? "usage"
-measure fa_2 "$here/fa_qr_1_cin_out.spice" 0.614 1.114
-check "unknown cell" 2 $? "neither"
+measure nokit_fa "$here/fa_qr_1_cin_out.spice" 0.614 1.114
+check "unknown cell" 2 $? "cell nokit_fa is not"
 measure fa_qr_1 "$scratch/none.spice" 0.614 1.114
 check "missing netlist" 1 $? "not found"
 measure fa_qr_1 "$here/fa_qr_1_cin_out.spice" 1.114 0.614
@@ -122,10 +122,29 @@ measure fa_qr_1 "$here/fa_qr_1_cin_out.spice" 0.614 1.114 vd2=1.2
 check "size that is a bench parameter" 2 $? "parameter of the bench"
 measure sky130_fd_sc_hd__fa_2 "$here/fa_qr_1_cin_out.spice" 0 1.8
 check "netlist without the cell" 1 $? "no complete sky130_fd_sc_hd__fa_2"
+measure fa_2 "$here/fa_qr_1_cin_out.spice" 0 1.8
+check "netlist without fa_2" 1 $? "no complete fa_2 subcircuit"
 measure fa_qr_1 "$scratch/mlines.spice" 0.614 1.114
 check "netlist with M lines" 1 $? "M lines"
+JOBS=0 measure fa_qr_1 "$here/fa_qr_1_cin_out.spice" 0.614 1.114
+check "no ngspice runs allowed" 2 $? "JOBS=0 is not"
 PDK_ROOT=$scratch/nokit "$here/measure.sh" "$scratch/run" fa_qr_1 "$here/fa_qr_1_cin_out.spice" 0.614 1.114 > "$scratch/out" 2>&1
 check "no models" 1 $? "no combined sky130A models"
+
+# fa_2 passes every check and is wired by its own port order. A stand-in
+# ngspice that fails at once ends the run before anything is simulated.
+mkdir -p "$scratch/bin"
+printf '#!/bin/sh\nexit 1\n' > "$scratch/bin/ngspice"
+chmod +x "$scratch/bin/ngspice"
+rm -rf "$scratch/run"
+PATH=$scratch/bin:$PATH measure fa_2 "$here/../../cells/fa_2/fa_2.spice" 0 1.8
+check "fa_2 accepted" 1 $? "arcs_10f: arcs.spice exited with 1"
+grep -q '^Xdut a b cin cout sum vd1 vs1 vd2 vs2 fa_2$' "$scratch/run/arcs_10f/dut.spice"
+check "fa_2 on its own ports" 0 $?
+[ "$(grep -c '^X.* load_s2 load_s2 .* load_d1 load_s1 load_d2 load_s2 fa_2$' "$scratch/run/energy_fo4/dut.spice")" -eq 8 ]
+check "fa_2 loaded by eight of its own kind" 0 $?
+grep -q '^\.param vdd=1.8 vs2=0 vd2=1.8 ' "$scratch/run/arcs_fo4/corner.spice"
+check "fa_2 inputs swing fully" 0 $?
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

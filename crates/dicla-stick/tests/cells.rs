@@ -6,9 +6,11 @@ use std::path::Path;
 use common::{cell_stick, compile_file, root};
 use dicla_geom::lef::write_cell_lef;
 
+const CELLS: [(&str, usize); 4] = [("fa_qr_1", 28), ("lsr_1", 4), ("fa_2", 28), ("tap_1", 0)];
+
 #[test]
 fn compiles_repeatably() {
-    for cell in ["fa_qr_1", "tap_1"] {
+    for (cell, _) in CELLS {
         let path = cell_stick(cell);
         let first = compile_file(&path).unwrap_or_else(|e| panic!("{e}"));
         let second = compile_file(&path).unwrap_or_else(|e| panic!("{e}"));
@@ -113,20 +115,22 @@ fn missing(a: &[Key], b: &[Key]) -> Vec<Key> {
 }
 
 #[test]
-fn full_adder_matches_schematic() {
-    let compiled = compile_file(&cell_stick("fa_qr_1")).unwrap_or_else(|e| panic!("{e}"));
-    let drawn: Vec<Key> = compiled
-        .devices
-        .iter()
-        .map(|d| {
-            key(
-                &d.model, &d.gate, &d.source, &d.drain, &d.body, d.width, d.length,
-            )
-        })
-        .collect();
-    let written = schematic(&root().join("cells/fa_qr_1/fa_qr_1.spice"), "fa_qr_1");
-    assert_eq!(drawn.len(), 28);
-    assert_eq!(written.len(), 28);
-    assert_eq!(missing(&written, &drawn), [], "in the schematic, not drawn");
-    assert_eq!(missing(&drawn, &written), [], "drawn, not in the schematic");
+fn cells_match_schematics() {
+    for (cell, count) in CELLS {
+        let compiled = compile_file(&cell_stick(cell)).unwrap_or_else(|e| panic!("{e}"));
+        let drawn: Vec<Key> = compiled
+            .devices
+            .iter()
+            .map(|d| {
+                key(
+                    &d.model, &d.gate, &d.source, &d.drain, &d.body, d.width, d.length,
+                )
+            })
+            .collect();
+        let written = schematic(&root().join(format!("cells/{cell}/{cell}.spice")), cell);
+        assert_eq!(drawn.len(), count, "{cell}");
+        assert_eq!(written.len(), count, "{cell}");
+        assert_eq!(missing(&written, &drawn), [], "{cell}: in the schematic, not drawn");
+        assert_eq!(missing(&drawn, &written), [], "{cell}: drawn, not in the schematic");
+    }
 }

@@ -7,7 +7,7 @@ pub struct SizingArgs {
     /// the sweep's points, one a line: name ratio wp mp wn mn order wbp wbn sites
     #[arg(long, default_value = "benches/sizing/points.txt")]
     points: PathBuf,
-    /// folder holding NAME/figures.txt for every point and kit/figures.txt
+    /// folder holding NAME/figures.txt for every point, kit/figures.txt and fa_2/figures.txt
     #[arg(long, default_value = "build/sizing")]
     results: PathBuf,
     /// widest cell allowed, in sites
@@ -37,6 +37,7 @@ pub fn run(args: &SizingArgs) -> Result<(), String> {
     }
 
     let kit = Point::read("kit", &args.results.join("kit").join("figures.txt"))?;
+    let baseline = Point::read("fa_2", &args.results.join("fa_2").join("figures.txt"))?;
     let points: Vec<Point> = rows
         .iter()
         .map(|row| Point::read(&row[0], &args.results.join(&row[0]).join("figures.txt")))
@@ -57,10 +58,20 @@ pub fn run(args: &SizingArgs) -> Result<(), String> {
             println!("   {} {field}", if i == 0 { "* -" } else { "  -" });
         }
     };
+    let measured = |point: &Point| {
+        vec![
+            format!("{} ps", value(point, "delay_10f_ps", 0)),
+            format!("{} ps", value(point, "delay_fo4_ps", 0)),
+            format!("{} fJ", value(point, "energy_sr_fo4_fj", 1)),
+            format!("{} fJ", value(point, "energy_ideal_fo4_fj", 1)),
+            format!("{} fJ", value(point, "energy_dyn_sr_fo4_fj", 1)),
+            format!("{} nW", value(point, "static_sr_nw", 2)),
+        ]
+    };
     cells(header.iter().map(|h| h.to_string()).collect());
     for (row, point) in rows.iter().zip(&points) {
         let mark = if point.name == points[choice.index].name { " (chosen)" } else { "" };
-        cells(vec![
+        let mut fields = vec![
             format!("{}{mark}", row[0]),
             row[1].clone(),
             format!("{} x {}", row[3], row[2]),
@@ -69,32 +80,19 @@ pub fn run(args: &SizingArgs) -> Result<(), String> {
             format!("{} / {}", row[7], row[8]),
             row[9].clone(),
             format!("{} / {}", value(point, "vs2_tt", 3), value(point, "vd2_tt", 3)),
-            format!("{} ps", value(point, "delay_10f_ps", 0)),
-            format!("{} ps", value(point, "delay_fo4_ps", 0)),
-            format!("{} fJ", value(point, "energy_sr_fo4_fj", 1)),
-            format!("{} fJ", value(point, "energy_ideal_fo4_fj", 1)),
-            format!("{} fJ", value(point, "energy_dyn_sr_fo4_fj", 1)),
-            format!("{} nW", value(point, "static_sr_nw", 2)),
-            if point.margins_met() { "met".into() } else { "missed".into() },
-        ]);
+        ];
+        fields.extend(measured(point));
+        fields.push(if point.margins_met() { "met".into() } else { "missed".into() });
+        cells(fields);
     }
-    cells(vec![
-        "sky130_fd_sc_hd__fa_2".into(),
-        "".into(),
-        "".into(),
-        "".into(),
-        "".into(),
-        "".into(),
-        "".into(),
-        "0 / 1.8".into(),
-        format!("{} ps", value(&kit, "delay_10f_ps", 0)),
-        format!("{} ps", value(&kit, "delay_fo4_ps", 0)),
-        format!("{} fJ", value(&kit, "energy_sr_fo4_fj", 1)),
-        format!("{} fJ", value(&kit, "energy_ideal_fo4_fj", 1)),
-        format!("{} fJ", value(&kit, "energy_dyn_sr_fo4_fj", 1)),
-        format!("{} nW", value(&kit, "static_sr_nw", 2)),
-        "".into(),
-    ]);
+    for (name, reference) in [("sky130_fd_sc_hd__fa_2", &kit), ("fa_2", &baseline)] {
+        let mut fields = vec![name.to_string()];
+        fields.extend(std::iter::repeat(String::new()).take(6));
+        fields.push("0 / 1.8".into());
+        fields.extend(measured(reference));
+        fields.push(String::new());
+        cells(fields);
+    }
 
     let best = &points[choice.index];
     println!();
@@ -103,6 +101,7 @@ pub fn run(args: &SizingArgs) -> Result<(), String> {
     println!("meets_target = {}", u8::from(choice.meets_target));
     for figure in ["delay_10f_ps", "delay_fo4_ps", "energy_sr_fo4_fj"] {
         println!("{figure}_over_kit = {:.4}", best.get(figure) / kit.get(figure));
+        println!("{figure}_over_fa_2 = {:.4}", best.get(figure) / baseline.get(figure));
     }
     Ok(())
 }
