@@ -46,26 +46,20 @@ if [ $? -ne 0 ]; then
     echo "ERROR cold_corner: the rails bench failed (log in $out/rails.txt)"
     exit 1
 fi
-rail() {
-    awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$out/rails.txt"
-}
 
 # arcs at 10 fF on each output, one ngspice process per corner, two at a time
 for run in $runs; do
-    vs2=$(rail vs2_$run)
-    vd2=$(rail vd2_$run)
-    [ -n "$vs2" ] && [ -n "$vd2" ] || { fail "$run: no final rails"; continue; }
-    case $run in
-        tt) model=tt temp=25 vdd=1.8 window=20n ;;
-        ss_hot) model=ss temp=100 vdd=1.6 window=20n ;;
-        # the cold logic stage can need microseconds where it settles at all
-        ss_cold) model=ss temp=-40 vdd=1.6 window=200n ;;
-    esac
+    final=$out/rails/$run/final.spice
+    if ! grep -q '^\.param vs2=[0-9.]* vd2=[0-9.]*$' "$final" 2> /dev/null; then
+        fail "$run: no final rails in $final"
+        continue
+    fi
+    # the cold logic stage can need microseconds where it settles at all
+    window=20n
+    [ $run = ss_cold ] && window=200n
     mkdir -p "$out/$run"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$out/$run/.spiceinit"
-    # $PDK_ROOT stays literal here, ngspice expands it
-    printf '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.param %s\n' \
-        $model $temp "vdd=$vdd vs2=$vs2 vd2=$vd2 cload=10f window=$window" > "$out/$run/corner.spice"
+    { cat "$final"; echo ".param cload=10f window=$window"; } > "$out/$run/corner.spice"
     printf '%s\n' '.include fa_qr_1.spice' 'Xdut a b cin cout sum vd1 vs1 vd2 vs2 fa_qr_1' \
         'Ccout cout 0 {cload}' 'Csum sum 0 {cload}' > "$out/$run/dut.spice"
     cp "$arcs/arcs.spice" "$out/fa_qr_1.spice" "$out/$run/"

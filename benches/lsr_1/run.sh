@@ -153,36 +153,17 @@ if [ $? -ne 0 ]; then
     exit 1
 fi
 
-# With one corner the rails bench leaves the suffix off.
-rail() {
-    local name=$1_$2
-    [ "$runs" = "$2" ] && name=$1
-    awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' "$out/rails.txt"
-}
-echo "# corner   vs2 (V)   vd2 (V)"
+# each corner's models, supply and final rails, as the rails bench wrote them
 for run in $runs; do
-    vs2=$(rail vs2 $run)
-    vd2=$(rail vd2 $run)
-    if [[ ! $vs2 =~ ^[0-9.]+$ || ! $vd2 =~ ^[0-9.]+$ ]]; then
-        fail "$run: no vs2 or vd2 line in $out/rails.txt"
+    final=$out/rails/$run/final.spice
+    if ! grep -q '^\.param vs2=[0-9.]* vd2=[0-9.]*$' "$final" 2> /dev/null; then
+        fail "$run: no final rails in $final"
         continue
     fi
-    printf '# %-8s %-9s %s\n' $run "$vs2" "$vd2"
-    case $run in
-        tt) model=tt temp=25 vdd=1.8 ;;
-        ss_hot) model=ss temp=100 vdd=1.6 ;;
-        ss_cold) model=ss temp=-40 vdd=1.6 ;;
-        ff) model=ff temp=-40 vdd=1.95 ;;
-        fs_hot) model=fs temp=100 vdd=1.6 ;;
-        fs_cold) model=fs temp=-40 vdd=1.6 ;;
-        sf_hot) model=sf temp=100 vdd=1.6 ;;
-        sf_cold) model=sf temp=-40 vdd=1.6 ;;
-    esac
+    grep '^\.param vs2' "$final" | sed "s/^/# $run /"
     mkdir -p "$out/$run"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$out/$run/.spiceinit"
-    # $PDK_ROOT stays literal here, ngspice expands it
-    printf '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.param %s\n' \
-        $model $temp "vdd=$vdd vs2=$vs2 vd2=$vd2" > "$out/$run/corner.spice"
+    cp "$final" "$out/$run/corner.spice"
     printf '%s\n' '.include lsr_1.spice' 'Xdut a y vd1 vs1 vd2 vs2 lsr_1' > "$out/$run/dut.spice"
 done
 [ $status -eq 0 ] || exit 1

@@ -117,9 +117,9 @@ summary
 check "missing log" 1 $? "sf_cold: no log at"
 
 # A copy of the tree with stand-ins for the rails bench and ngspice. The
-# rails stand-in knows tt, sf_cold and ss_hot, and gives tt's pair without a
-# suffix for a single corner. ngspice replays the logs above, so ss_hot has
-# rails but no log.
+# rails stand-in writes final rails for tt, sf_cold and ss_hot, garbled ones
+# for sf_hot and none for the others, and
+# ngspice replays the logs above, so ss_hot has rails but no log.
 tree=$scratch/tree
 mkdir -p "$tree/benches/lsr_1" "$tree/benches/rails" "$tree/cells/lsr_1" "$scratch/bin" \
     "$scratch/kit/sky130A/libs.tech/combined"
@@ -129,12 +129,17 @@ touch "$scratch/kit/sky130A/libs.tech/combined/sky130.lib.spice"
 cat > "$tree/benches/rails/run.sh" << 'EOF'
 #!/bin/sh
 echo "netlist ${SIGNOFF_NETLIST:-unset}"
-if [ $# -eq 3 ]; then
-    printf '%s\n' "vs2 = 0.516000" "vd2 = 1.242400"
-    exit
-fi
-printf '%s\n' "vs2_tt = 0.516000" "vd2_tt = 1.242400" "vs2_sf_cold = 0.432900" "vd2_sf_cold = 0.873300" \
-    "vs2_ss_hot = 0.462100" "vd2_ss_hot = 1.155300"
+for corner in "$@"; do
+    case $corner in
+        tt) pair="vs2=0.516000 vd2=1.242400" ;;
+        sf_cold) pair="vs2=0.432900 vd2=0.873300" ;;
+        ss_hot) pair="vs2=0.462100 vd2=1.155300" ;;
+        sf_hot) pair="vs2=0.4x1 vd2=1.1" ;;
+        *) continue ;;
+    esac
+    mkdir -p "$SIGNOFF_DIR/rails/$corner"
+    printf '.param vdd=1.8\n.param %s\n' "$pair" > "$SIGNOFF_DIR/rails/$corner/final.spice"
+done
 EOF
 printf '#!/bin/sh\ncat "%s/$(basename "$PWD").txt"\n' "$cases" > "$scratch/bin/ngspice"
 chmod +x "$tree/benches/rails/run.sh" "$scratch/bin/ngspice"
@@ -148,11 +153,13 @@ check "run with stand-ins" 0 $? "^least_noise_margin_pct = 21.63177$"
 grep -q "^netlist unset$" "$scratch/signoff/lsr_1/rails.txt"
 check "rails bench without signoff's netlist" 0 $?
 stubbed "$tree/benches/lsr_1/run.sh" tt
-check "one corner, rails without suffix" 0 $? "^least_noise_margin_pct = 26.94785$"
+check "one corner" 0 $? "^least_noise_margin_pct = 26.94785$"
 stubbed env SIGNOFF_NETLIST="$scratch/none.spice" "$tree/benches/lsr_1/run.sh" tt
 check "missing netlist" 1 $? "ERROR $scratch/none.spice not found"
 stubbed "$tree/benches/lsr_1/run.sh" tt ff
-check "missing rails line" 1 $? "ERROR ff: no vs2 or vd2 line"
+check "missing final rails" 1 $? "ERROR ff: no final rails in"
+stubbed "$tree/benches/lsr_1/run.sh" tt sf_hot
+check "garbled final rails" 1 $? "ERROR sf_hot: no final rails in"
 stubbed "$tree/benches/lsr_1/run.sh" tt ss_hot
 check "ngspice failed" 1 $? "ERROR ss_hot: ngspice exited with 1"
 stubbed env PDK_ROOT="$scratch/nokit" "$tree/benches/lsr_1/run.sh" tt

@@ -45,10 +45,24 @@ const TRANSFER_STEP: f64 = 2e-3;
 /// A, B and CIN as bits; vector "100" has A high.
 const VECTORS: [&str; 8] = ["000", "001", "010", "011", "100", "101", "110", "111"];
 
+/// Written into each corner's folder once its rails are solved, for other
+/// benches to include.
+pub const FINAL_DECK: &str = "final.spice";
+
+fn header(setup: &Setup) -> String {
+    setup.header.clone().unwrap_or_else(|| setup.corner.header(&setup.pdk_root))
+}
+
+/// The corner's header with the final pair as parameters vs2 and vd2, at the
+/// precision the bench prints them.
+pub fn final_deck(header: &str, pair: Pair) -> String {
+    format!("{}\n.param vs2={:.6} vd2={:.6}\n", header.trim_end(), pair.vs2, pair.vd2)
+}
+
 fn deck(setup: &Setup, stage: &Stage) -> Result<String, RailsError> {
     let netlist = std::fs::canonicalize(&stage.netlist)
         .map_err(|e| RailsError(format!("{}: {e}", stage.netlist.display())))?;
-    let header = setup.header.clone().unwrap_or_else(|| setup.corner.header(&setup.pdk_root));
+    let header = header(setup);
     let params: String = stage.params.iter().map(|(n, v)| format!(".param {n}={v}\n")).collect();
     Ok(format!(
         "Inner rails and logic-stage transfers of {cell} at {corner}
@@ -271,6 +285,7 @@ pub fn solve(setup: &Setup, stage: &Stage) -> Result<Solution, RailsError> {
     let pair = widening.pair;
     bench.check_currents(&nfet, &pfet, pair)?;
     bench.check_unity(&widening)?;
+    write(&folder.join(FINAL_DECK), &final_deck(&header(setup), pair))?;
     Ok(Solution {
         corner: setup.corner.clone(),
         ratio: setup.ratio,

@@ -250,3 +250,15 @@ fn final_pair_keeps_the_rule_ratio() {
     assert!(nfet >= 2000.0 && pfet >= 2000.0, "{nfet} {pfet}");
     assert!(nfet < 2000.0 * 1.05 && pfet < 2000.0 * 1.05, "{nfet} {pfet}");
 }
+
+#[test]
+fn final_deck_carries_header_and_pair() {
+    let corner = dicla_char::Corner::named("ss_cold").unwrap();
+    let header = corner.header("/pdk");
+    let deck = dicla_char::sweep::final_deck(&header, Pair { vs2: 0.57214, vd2: 0.9361 });
+    let lines: Vec<&str> = deck.lines().collect();
+    assert!(lines.contains(&".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss"), "{deck}");
+    assert!(lines.contains(&".temp -40"), "{deck}");
+    assert!(lines.contains(&".param vdd=1.6"), "{deck}");
+    assert_eq!(lines.last(), Some(&".param vs2=0.572140 vd2=0.936100"));
+}
