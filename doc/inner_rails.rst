@@ -570,9 +570,10 @@ both full-swing cells is B fall to SUM rise with A = 1 and CIN = 0. In it cob
 rises through two series 0.64 um PMOS, and then sb falls through two series
 0.42 um NMOS. Both nodes carry the gates of an output inverter, 1.95 um wide
 in fa_2 against 3.3 um in the kit's cell, so the mirror stage switches them
-sooner. The smaller inverter also drives less current, which is why the lead
-shrinks at the larger load. Neither netlist has diffusion areas or wiring,
-so the layout of fa_2 can still move these figures.
+sooner. The lead shrinks at the larger load, and we expect the smaller
+inverter's lower drive current to be the reason, though no run has isolated
+it. Neither netlist has diffusion areas or wiring, so the layout of fa_2 can
+still move these figures.
 
 
 The slow corner
