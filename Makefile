@@ -40,10 +40,16 @@ unit:
 	@$(STAGE) sizing-tests benches/sizing/test.sh
 	@$(STAGE) rails-tests benches/rails/test.sh
 	@$(STAGE) lsr-tests benches/lsr_1/test.sh
+	@$(STAGE) levels-tests benches/levels/test.sh
 
-# The pending list is printed whatever the verdict, and the verdict decides the exit
+# The pending list is printed whatever the verdict, and the verdict decides the
+# exit. The levels bench runs inside signoff, so its runs log their own times.
+LEVELS_TIMES := $(CURDIR)/build/levels-times.txt
+
 signoff:
-	@$(STAGE) signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	@mkdir -p build && rm -f $(LEVELS_TIMES)
+	@LEVELS_TIMES=$(LEVELS_TIMES) $(STAGE) signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	scripts/levels-times $(LEVELS_TIMES) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pending:

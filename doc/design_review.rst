@@ -10,7 +10,9 @@ So far the template carries the fixes of R1 and R2: ``templates/qr16.toml``
 places the Vs2 and Vd2 straps on tracks 1 and 3, each 0.26 um wide, and takes
 landings on tracks 5 to 14 only. The LEF round trip of R13 has its test. The
 rails bench (``benches/rails/``, ``doc/inner_rails.rst``) covers R5, R14, R16
-and R19 and part of R6. The other covering tests are still open, as the last
+and R19. The levels bench (``benches/levels/``) covers R6, R7 and R18, and the
+fault cmp42_x4_cin covers R8. R7's rows fail under mismatch and are listed in
+``signoff/pending``. The other covering tests are still open, as the last
 column says.
 
 First review
@@ -93,9 +95,13 @@ First review
      - high
      - Liberty and signoff's model checks run at tt, ss and ff, and our levels
        bench drives every input vector at fs, sf and ss at -40 C as well.
-     - In part: the rails bench holds both shifted noise margins of
-       fa_qr_1's logic stage at all eight corners, on the extracted netlist.
-       Open: output-level rows at every corner from the levels bench.
+     - The levels bench (``benches/levels/``) drives every input vector of
+       fa_qr_1 and cmp42_qr_1 on the extracted netlists at all eight corners
+       of the rails bench: rows output_levels_* at tt, ss and ff and
+       skewed_levels_* at the other five. lsr_1's levels are the lsr_1
+       bench's at all eight (row lsr_1_output_levels). The worst buffer level
+       was 1.2e-4% of the inner swing, at sf_cold (``make test`` on
+       2026-12-20).
    * - R7. Too little noise margin on reduced-swing inputs
      - At ss with the fixed offsets, the carry stage switches at 0.725 and
        0.830 V on a 0.28 V input swing. After the 5% output allowance and the
@@ -104,7 +110,15 @@ First review
      - A spec row holds both noise margins of every reduced-swing input above
        13% of the inner swing, from the logic stage's DC transfer, at every
        corner and over mismatch samples.
-     - Open: spec row noise_margin, from the levels bench.
+     - Rows noise_margin_* (30 mismatch samples at tt), corner_margin_* (tt,
+       ss and ff) and skewed_margin_* (the other five corners) for fa_qr_1,
+       cmp42_qr_1 and lsr_1, from the levels bench, and lsr_1_noise_margin.
+       Without mismatch every corner holds 13% (least 12.99991%, fa_qr_1 at
+       sf_cold, listed). Under mismatch the failing case comes back: 13 of 30
+       samples of fa_qr_1 fall below 13% (least 4.53%) and 10 of 30 of
+       cmp42_qr_1 (least 6.74%). Both rows stay in ``signoff/pending`` until
+       the tt rails or the logic-stage sizes are chosen with mismatch in
+       view.
    * - R8. The X4 and CIN swap was invisible
      - CARRY is the majority of X1 ^ X2 ^ X3, X4 and CIN, so swapping X4 and
        CIN changes no output over all 32 input words. A patch that swaps pin
@@ -114,7 +128,10 @@ First review
      - The fault swaps X4 and CIN as gate nets in the device rows of
        cmp42_qr_1, where the two differ in structure, and expects signoff's
        LVS to fail.
-     - Open: that fault entry.
+     - Fault cmp42_x4_cin (``tests/faults/cmp42_x4_cin.patch``). The swapped
+       stick still routes, and signoff's lvs of cmp42_qr_1 fails on the copy
+       with four hvt PMOS wired differently (``signoff run
+       signoff/dicla.toml --only faults``).
    * - R9. A moved strap is DRC-clean
      - A strap one track off still leaves 0.17 um to the neighbour's strap,
        above met1's 0.14 um, so every abutment DRC passes. Planted as a
@@ -197,8 +214,8 @@ Second review
        stage's shifted noise margins reach 13% of the swing. On its final
        rails (0.539 and 0.882 V at ss, -40 C) fa_qr_1 gives every output
        right, and its worst arc at -40 C is about 15 times that at 100 C, so
-       signoff's ss corner and the slow Liberty run at -40 C. cmp42_qr_1 is
-       not drawn yet, and its comparison stands in ``signoff/pending``.
+       signoff's ss corner and the slow Liberty run at -40 C. cmp42_qr_1's
+       comparison is not made yet and stands in ``signoff/pending``.
      - ``benches/cold_corner/run.sh`` on the final rails of the rails bench,
        run by signoff with rows cold_wrong_outputs, hot_wrong_outputs,
        cold_unmeasured_arcs (all 0) and slow_corner_cold (the cold worst arc
@@ -263,7 +280,8 @@ were then built to cover them.
      - Rows rails_margin_low, rails_margin_high and skewed_noise_margin, and
        unit cases of the widening (a margin of exactly 13% passes, one just
        under moves its rail, and only the short margin's rail moves, in both
-       orders). Open: the levels bench's noise_margin row over mismatch.
+       orders). Over mismatch the levels bench's noise_margin_* rows fail
+       at tt for fa_qr_1 and cmp42_qr_1 (R7), listed in ``signoff/pending``.
    * - R17. Static current is a large part of the energy
      - At the tt 1:150 rails the schematic of fa_qr_1 draws a mean 0.78 uA
        at rest over the eight vectors (1409 nW from the sizing bench), so at
@@ -283,8 +301,17 @@ were then built to cover them.
      - Mismatch samples at tt only, and every sweep of a corner in one
        ngspice process. The rails bench drives one process per corner in
        pipe mode, so its 20 to 50 sweeps share one load of the models.
-     - CI's printed stage times (the signoff stage holds the rails benches).
-       Open: the levels bench and its mismatch samples.
+     - CI's printed stage times. The signoff stage holds the rails and
+       levels benches, and ``scripts/levels-times`` adds each cell's and
+       corner's levels time to the table. Under ngbehavior=hsa every point of
+       a DC sweep is solved from scratch, so the levels bench moves its inputs
+       in slow transient ramps, coarse at 10 mV and then fine at 2 mV near
+       the extreme, which made a cmp42_qr_1 corner about ten times faster
+       (20 s against 220 s) with the same figures. In ``make test`` on
+       2026-12-20 (eight cores, shared with other work) the 30 samples of
+       cmp42_qr_1 took 486 s in all, those of fa_qr_1 47 s and of lsr_1
+       17 s, and each skewed command about 2 to 3 minutes, most of it the
+       rails bench.
    * - R19. The cold-corner bench kept the old rails
      - After the rule changed, the bench still solved the bare 1:150 pair at
        ss -40 C on its own, stayed red, and would have picked the slow corner

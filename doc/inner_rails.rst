@@ -644,8 +644,11 @@ What is not covered
 -------------------
 
 Every figure here assumes ideal inner rails. The rails and noise margins come
-from the schematic or the extracted netlist without mismatch, and the margins
-over mismatch samples belong to the levels bench, which is not written yet.
+from the schematic or the extracted netlist without mismatch. The margins
+over 30 mismatch samples at tt come from the levels bench
+(``benches/levels/``), and they fall below 13% in 13 of 30 samples of
+fa_qr_1 (least 4.53%, ``make test`` on 2026-12-20), so the tt rails do not yet
+hold the margin under mismatch.
 The sizing sweep runs on the schematic with ideal input ramps. The energy
 study on extracted netlists, with each cell driven by copies of its own kind,
 is later work and stands in ``signoff/pending``.

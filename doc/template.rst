@@ -221,6 +221,7 @@ tap_1                  1      0.46 x 5.44   2.50
 lsr_1                  4      1.84 x 5.44   10.01
 fa_qr_1                18     8.28 x 5.44   45.04
 fa_2                   18     8.28 x 5.44   45.04
+cmp42_qr_1             60     27.60 x 5.44  150.14
 sky130_fd_sc_hd__fa_2  18     8.28 x 2.72   22.52
 =====================  =====  ============  =========
 
@@ -234,3 +235,16 @@ output up between two gate contacts of its own input next to the mirror stage
 (it does so in a cell that holds the two inverters alone). Two fingers would
 also make the cell 20 sites wide, since the strips of the mirror stage and of
 the inverters have different widths and must keep 0.27 um apart.
+
+cmp42_qr_1 holds 70 transistors in ten strips of one or two logic gates, each
+strip with its N and P rows in the same gate columns. Its XOR gates and muxes
+are AOI22 gates, and the pull-up of an AOI22 must start and end on its
+internal node, so no two of them can share diffusion. A strip that cannot
+share its end costs two columns, because strips one boundary apart would leave
+0.17 um of the 0.27 um diffusion spacing. The 32 gate columns, ten such
+breaks, the three buffers and the sides come to 59 sites. The router needed
+one more empty column (after the strip of the c gate), with the pins placed by
+a throw-away search script over tracks and columns, and the stick with X4 and
+CIN swapped (the fault of design review R8) must route as well. None of about
+a thousand placements tried at 59 sites, with other pins and other orders of
+the strips, routed.

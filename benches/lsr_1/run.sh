@@ -6,7 +6,7 @@ set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-every="tt ss_hot ss_cold ff fs_hot fs_cold sf_hot sf_cold"
+. "$here/../corners.sh" || exit 1
 parallel=${JOBS:-2}
 status=0
 
@@ -112,16 +112,8 @@ if [ "${1:-}" = --summary ]; then
     exit
 fi
 runs=${*:-$every}
-for run in $runs; do
-    case " $every " in
-        *" $run "*) ;;
-        *) echo "ERROR unknown corner $run (known: $every)"; exit 2 ;;
-    esac
-done
-if [[ ! $parallel =~ ^[1-9][0-9]*$ ]]; then
-    echo "ERROR JOBS=$parallel is not a positive count of ngspice runs"
-    exit 2
-fi
+known_corners $runs
+positive_jobs "$parallel"
 
 # tools and inputs
 command -v ngspice > /dev/null || { echo "ERROR ngspice not found"; exit 1; }

@@ -116,33 +116,18 @@ rm "$scratch/run/sf_cold/levels.log"
 summary
 check "missing log" 1 $? "sf_cold: no log at"
 
-# A copy of the tree with stand-ins for the rails bench and ngspice. The
-# rails stand-in writes final rails for tt, sf_cold and ss_hot, garbled ones
-# for sf_hot and none for the others, and
-# ngspice replays the logs above, so ss_hot has rails but no log.
+# A copy of the tree with stand-ins for the rails bench (check.sh's) and
+# ngspice. ngspice replays the logs above, so ss_hot has rails but no log.
 tree=$scratch/tree
 mkdir -p "$tree/benches/lsr_1" "$tree/benches/rails" "$tree/cells/lsr_1" "$scratch/bin" \
     "$scratch/kit/sky130A/libs.tech/combined"
 cp "$here/run.sh" "$here/levels.spice" "$tree/benches/lsr_1/"
+cp "$here/../corners.sh" "$tree/benches/"
 cp "$here/../../cells/lsr_1/lsr_1.spice" "$tree/cells/lsr_1/"
 touch "$scratch/kit/sky130A/libs.tech/combined/sky130.lib.spice"
-cat > "$tree/benches/rails/run.sh" << 'EOF'
-#!/bin/sh
-echo "netlist ${SIGNOFF_NETLIST:-unset}"
-for corner in "$@"; do
-    case $corner in
-        tt) pair="vs2=0.516000 vd2=1.242400" ;;
-        sf_cold) pair="vs2=0.432900 vd2=0.873300" ;;
-        ss_hot) pair="vs2=0.462100 vd2=1.155300" ;;
-        sf_hot) pair="vs2=0.4x1 vd2=1.1" ;;
-        *) continue ;;
-    esac
-    mkdir -p "$SIGNOFF_DIR/rails/$corner"
-    printf '.param vdd=1.8\n.param %s\n' "$pair" > "$SIGNOFF_DIR/rails/$corner/final.spice"
-done
-EOF
+rails_stand_in "$tree/benches/rails/run.sh"
 printf '#!/bin/sh\ncat "%s/$(basename "$PWD").txt"\n' "$cases" > "$scratch/bin/ngspice"
-chmod +x "$tree/benches/rails/run.sh" "$scratch/bin/ngspice"
+chmod +x "$scratch/bin/ngspice"
 stubbed() {
     env -u SIGNOFF_NETLIST PATH="$scratch/bin:$PATH" PDK_ROOT="$scratch/kit" SIGNOFF_DIR="$scratch/signoff" \
         "$@" > "$scratch/out" 2>&1

@@ -1,11 +1,17 @@
 //! ngspice runs and the figures drawn from them: the inner-rail solver now,
 //! the characteriser later.
 
+pub mod cells;
 pub mod corner;
+pub mod figures;
+pub mod levels;
+pub mod margins;
 pub mod rails;
 pub mod sizing;
 pub mod spice;
 pub mod sweep;
+pub mod testbench;
+pub mod verilog;
 
 pub use corner::Corner;
 pub use rails::{Margins, Pair, RailsError};

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
+mod levels;
 mod rails;
 mod sizing;
 
@@ -33,6 +34,8 @@ enum Command {
     },
     /// Solve and widen the inner rails at one or more corners
     Rails(rails::RailsArgs),
+    /// Output levels and noise margins of a mixed-swing cell at one or more corners
+    Levels(levels::LevelsArgs),
     /// Tabulate a sizing sweep beside the kit's adder and pick its point
     Sizing(sizing::SizingArgs),
 }
@@ -109,6 +112,7 @@ fn main() -> ExitCode {
         Command::Site { layout } => site(layout),
         Command::Rails(args) => rails::run(args),
         Command::Sizing(args) => sizing::run(args),
+        Command::Levels(args) => levels::run(args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
