@@ -244,13 +244,7 @@ struct Run<'a> {
 
 impl Run<'_> {
     fn table(&mut self, name: &str, analysis: &str, probes: &[String]) -> Result<Table, LevelsError> {
-        let file = format!("{name}.txt");
-        let path = self.session.folder().join(&file);
-        if path.exists() {
-            std::fs::remove_file(&path).map_err(|e| LevelsError(format!("{}: {e}", path.display())))?;
-        }
-        self.session.run(&[analysis, &format!("wrdata {file} {}", probes.join(" "))])?;
-        Ok(Table::read(&path)?)
+        Ok(self.session.table(name, analysis, probes)?)
     }
 
     fn rails(&mut self) -> Result<Rails, LevelsError> {

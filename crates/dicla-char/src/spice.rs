@@ -110,6 +110,18 @@ impl Session {
         }
         Ok(lines)
     }
+
+    /// Runs one analysis and reads the vectors back from NAME.txt, which is
+    /// removed first so that a stale table is never read.
+    pub fn table(&mut self, name: &str, analysis: &str, vectors: &[String]) -> Result<Table, SpiceError> {
+        let file = format!("{name}.txt");
+        let path = self.folder.join(&file);
+        if path.exists() {
+            std::fs::remove_file(&path).map_err(|e| SpiceError(format!("{}: {e}", path.display())))?;
+        }
+        self.run(&[analysis, &format!("wrdata {file} {}", vectors.join(" "))])?;
+        Table::read(&path)
+    }
 }
 
 impl Drop for Session {

@@ -113,14 +113,9 @@ struct Bench<'a> {
 
 impl Bench<'_> {
     fn table(&mut self, name: &str, sweep: &str, vectors: &[String]) -> Result<Table, RailsError> {
-        let file = format!("{name}.txt");
-        let path = self.session.folder().join(&file);
-        if path.exists() {
-            std::fs::remove_file(&path).map_err(|e| RailsError(format!("{}: {e}", path.display())))?;
-        }
-        self.session.run(&[sweep, &format!("wrdata {file} {}", vectors.join(" "))])?;
+        let table = self.session.table(name, sweep, vectors)?;
         self.sweeps += 1;
-        Ok(Table::read(&path)?)
+        Ok(table)
     }
 
     fn devices(&mut self) -> Result<(Curve, Curve), RailsError> {
