@@ -34,7 +34,7 @@ test:
 	$(MAKE) --no-print-directory library
 	$(MAKE) --no-print-directory signoff
 
-unit:
+unit: kit
 	@$(STAGE) cargo-test cargo test --release --workspace -j $(JOBS) -- --test-threads=$(JOBS)
 	@$(STAGE) bench-tests benches/cold_corner/test.sh
 	@$(STAGE) sizing-tests benches/sizing/test.sh
