@@ -96,12 +96,10 @@ First review
      - Liberty and signoff's model checks run at tt, ss and ff, and our levels
        bench drives every input vector at fs, sf and ss at -40 C as well.
      - The levels bench (``benches/levels/``) drives every input vector of
-       fa_qr_1 and cmp42_qr_1 on the extracted netlists at all eight corners
-       of the rails bench: rows output_levels_* at tt, ss and ff and
-       skewed_levels_* at the other five. lsr_1's levels are the lsr_1
-       bench's at all eight (row lsr_1_output_levels). The worst buffer level
-       was 1.2e-4% of the inner swing, at sf_cold (``make test`` on
-       2026-12-20).
+       fa_qr_1, cmp42_qr_1 and lsr_1 on the extracted netlists at all eight
+       corners of the rails bench: rows output_levels_* at tt, ss and ff and
+       skewed_levels_* at the other five. The worst buffer level was 1.2e-4%
+       of the inner swing, at sf_cold (``make test`` on 2026-12-20).
    * - R7. Too little noise margin on reduced-swing inputs
      - At ss with the fixed offsets, the carry stage switches at 0.725 and
        0.830 V on a 0.28 V input swing. After the 5% output allowance and the

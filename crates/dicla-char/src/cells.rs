@@ -1,6 +1,6 @@
 // The levels bench's cell list, benches/levels/cells.toml
 
-use crate::levels::{fail, read, LevelsError};
+use crate::levels::{fail, identifier, read, LevelsError};
 use serde::Deserialize;
 use std::collections::{BTreeMap, HashSet};
 use std::path::Path;
@@ -55,11 +55,6 @@ struct Entry {
     outputs: Spanned<BTreeMap<String, Swing>>,
 }
 
-fn identifier(text: &str) -> bool {
-    let mut chars = text.chars();
-    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
-        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
 
 fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1

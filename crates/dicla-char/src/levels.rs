@@ -37,6 +37,13 @@ pub(crate) fn fail<T>(message: String) -> Result<T, LevelsError> {
     Err(LevelsError(message))
 }
 
+/// A letter or underscore, then letters, digits and underscores
+pub(crate) fn identifier(text: &str) -> bool {
+    let mut chars = text.chars();
+    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
 pub(crate) fn read(path: &Path) -> Result<String, LevelsError> {
     std::fs::read_to_string(path).map_err(|e| LevelsError(format!("{}: {e}", path.display())))
 }
@@ -247,8 +254,8 @@ impl Run<'_> {
         Ok(self.session.table(name, analysis, probes)?)
     }
 
-    fn rails(&mut self) -> Result<Rails, LevelsError> {
-        let lines = self.session.run(&["print levels_vdd levels_vs2 levels_vd2"])?;
+    fn rails(session: &mut Session) -> Result<Rails, LevelsError> {
+        let lines = session.run(&["set numdgt=12", "print levels_vdd levels_vs2 levels_vd2"])?;
         let get = |name: &str| -> Result<f64, LevelsError> {
             lines
                 .iter()
@@ -349,18 +356,14 @@ fn start<'a>(bench: &'a Bench, setup: &Setup) -> Result<Run<'a>, LevelsError> {
 
     // run folder
     std::fs::create_dir_all(folder).map_err(|e| LevelsError(format!("{}: {e}", folder.display())))?;
-    let write = |name: &str, text: &str| {
-        let path = folder.join(name);
-        std::fs::write(&path, text).map_err(|e| LevelsError(format!("{}: {e}", path.display())))
-    };
-    write(".spiceinit", "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
-    write("levels.spice", &bench.deck(&setup.corner, &header))?;
+    let deck = folder.join("levels.spice");
+    std::fs::write(&deck, bench.deck(&setup.corner, &header))
+        .map_err(|e| LevelsError(format!("{}: {e}", deck.display())))?;
 
     // session and rails
-    let session = Session::start(folder, "levels.spice")?;
-    let mut run = Run { session, bench, rails: Rails { vdd: 0.0, vs2: 0.0, vd2: 0.0 } };
-    run.session.run(&["set wr_singlescale", "set wr_vecnames", "set numdgt=12"])?;
-    run.rails = run.rails()?;
+    let mut session = Session::start(folder, "levels.spice")?;
+    let rails = Run::rails(&mut session)?;
+    let run = Run { session, bench, rails };
     if let Some(stated) = setup.stated {
         let pairs = [("vdd", stated.vdd, run.rails.vdd), ("vs2", stated.vs2, run.rails.vs2), ("vd2", stated.vd2, run.rails.vd2)];
         for (name, said, header) in pairs {

@@ -24,6 +24,8 @@ pub fn error_line(line: &str) -> bool {
     lower.contains("error") || lower.contains("fatal") || lower.contains("aborted") || lower.contains("no such vector")
 }
 
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
 /// One ngspice process in pipe mode, so that many sweeps share one load of
 /// the models (about 6 s at every start).
 pub struct Session {
@@ -36,8 +38,11 @@ pub struct Session {
 }
 
 impl Session {
-    /// Starts ngspice in `folder`, which holds the deck and its .spiceinit.
+    /// Starts ngspice in `folder`, which holds the deck. The kit's models need
+    /// ngbehavior=hsa, and table() reads the format set after the deck.
     pub fn start(folder: &Path, deck: &str) -> Result<Session, SpiceError> {
+        let init = folder.join(".spiceinit");
+        std::fs::write(&init, SPICEINIT).map_err(|e| SpiceError(format!("{}: {e}", init.display())))?;
         let transcript_path = folder.join("session.log");
         let transcript = std::fs::File::create(&transcript_path)
             .map_err(|e| SpiceError(format!("{}: {e}", transcript_path.display())))?;
@@ -54,7 +59,7 @@ impl Session {
         let input = child.stdin.take().expect("piped stdin");
         let output = BufReader::new(child.stdout.take().expect("piped stdout"));
         let mut session = Session { child, input, output, folder: folder.to_path_buf(), markers: 0, transcript };
-        session.run(&[&format!("source {deck}")])?;
+        session.run(&[&format!("source {deck}"), "set wr_singlescale", "set wr_vecnames"])?;
         Ok(session)
     }
 

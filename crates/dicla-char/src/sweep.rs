@@ -252,13 +252,11 @@ impl Bench<'_> {
 pub fn solve(setup: &Setup, stage: &Stage) -> Result<Solution, RailsError> {
     let folder = &setup.folder;
     std::fs::create_dir_all(folder).map_err(|e| RailsError(format!("{}: {e}", folder.display())))?;
-    write(&folder.join(".spiceinit"), "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")?;
     write(&folder.join("rails.spice"), &deck(setup, stage)?)?;
 
     let session = Session::start(folder, "rails.spice")?;
     let vdd = setup.corner.vdd;
     let mut bench = Bench { session, stage, vdd, sweeps: 0 };
-    bench.session.run(&["set wr_singlescale", "set wr_vecnames"])?;
 
     let (nfet, pfet) = bench.devices()?;
     let rule = rails::solve_pair(&nfet, &pfet, vdd, setup.ratio)?;

@@ -1,7 +1,7 @@
 // The levels bench's testbench: one cell wired to ideal rails and vector-driven inputs
 
 use crate::cells::{Cell, Swing};
-use crate::levels::{fail, read, LevelsError};
+use crate::levels::{fail, identifier, read, LevelsError};
 use crate::verilog::{bits, Model};
 use std::collections::HashSet;
 use std::path::{Path, PathBuf};
@@ -179,11 +179,6 @@ Vlevels_vector levels_vector 0 0
     }
 }
 
-fn identifier(text: &str) -> bool {
-    let mut chars = text.chars();
-    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
-        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
 
 /// Ports of `.subckt CELL`, continuation lines joined
 pub fn subckt_ports(text: &str, cell: &str, source: &str) -> Result<Vec<String>, LevelsError> {

@@ -1,3 +1,4 @@
+use crate::corners::{self, environment, number};
 use clap::Args;
 use dicla_char::cells;
 use dicla_char::figures;
@@ -43,15 +44,6 @@ pub struct LevelsArgs {
     corners: Vec<String>,
 }
 
-fn environment(name: &str) -> Result<String, String> {
-    std::env::var(name).map_err(|_| format!("{name} is not set"))
-}
-
-fn number(name: &str) -> Result<f64, String> {
-    let text = environment(name)?;
-    text.trim().parse().map_err(|_| format!("{name} = '{text}' is not a number"))
-}
-
 fn setup(corner: &str, args: &LevelsArgs) -> Result<Setup, String> {
     if corner == "signoff" {
         let name = environment("SIGNOFF_CORNER")?;
@@ -90,22 +82,12 @@ pub fn run(args: &LevelsArgs) -> Result<(), String> {
     }
 
     // corners in parallel, at most `jobs` ngspice processes at once
-    let mut results: Vec<Option<Result<Outcome, String>>> = (0..setups.len()).map(|_| None).collect();
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let slots = std::sync::Mutex::new(&mut results);
-    std::thread::scope(|scope| {
-        for _ in 0..args.jobs.max(1).min(setups.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(setup) = setups.get(index) else { break };
-                let result = match &args.compare {
-                    Some(vector) => levels::compare(&bench, setup, vector, steps.fine).map(Outcome::Compared),
-                    None => levels::measure(&bench, setup, steps).map(|r| Outcome::Measured(Box::new(r))),
-                };
-                let result = result.map_err(|e| format!("{}: {e}", setup.corner));
-                slots.lock().expect("no thread panicked")[index] = Some(result);
-            });
-        }
+    let results: Vec<Result<Outcome, String>> = corners::each(&setups, args.jobs, |setup| {
+        let result = match &args.compare {
+            Some(vector) => levels::compare(&bench, setup, vector, steps.fine).map(Outcome::Compared),
+            None => levels::measure(&bench, setup, steps).map(|r| Outcome::Measured(Box::new(r))),
+        };
+        result.map_err(|e| format!("{}: {e}", setup.corner))
     });
 
     // figures in corner order
@@ -113,7 +95,7 @@ pub fn run(args: &LevelsArgs) -> Result<(), String> {
     let mut reports = Vec::new();
     let mut failures = 0;
     for (setup, result) in setups.iter().zip(results) {
-        match result.expect("every corner ran") {
+        match result {
             Ok(Outcome::Measured(report)) => {
                 let suffix = if several { format!("_{}", setup.corner) } else { String::new() };
                 for line in report.lines(&suffix) {

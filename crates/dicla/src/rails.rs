@@ -1,3 +1,4 @@
+use crate::corners::{self, environment, number};
 use clap::Args;
 use dicla_char::rails::Widths;
 use dicla_char::sweep::{self, Setup, Solution, Stage};
@@ -46,15 +47,6 @@ struct Job {
     configured: Option<(f64, f64)>,
 }
 
-fn environment(name: &str) -> Result<String, String> {
-    std::env::var(name).map_err(|_| format!("{name} is not set"))
-}
-
-fn number(name: &str) -> Result<f64, String> {
-    let text = environment(name)?;
-    text.trim().parse().map_err(|_| format!("{name} = '{text}' is not a number"))
-}
-
 fn job(name: &str, args: &RailsArgs, pdk_root: &str) -> Result<Job, String> {
     let mut setup = Setup {
         corner: Corner::named("tt")?,
@@ -96,18 +88,8 @@ pub fn run(args: &RailsArgs) -> Result<(), String> {
     let jobs: Vec<Job> = args.corners.iter().map(|c| job(c, args, &pdk_root)).collect::<Result<_, _>>()?;
 
     // corners in parallel, at most `jobs` ngspice processes at once
-    let mut results: Vec<Option<Result<Solution, String>>> = (0..jobs.len()).map(|_| None).collect();
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let slots = std::sync::Mutex::new(&mut results);
-    std::thread::scope(|scope| {
-        for _ in 0..args.jobs.max(1).min(jobs.len()) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some(job) = jobs.get(index) else { break };
-                let result = sweep::solve(&job.setup, &stage).map_err(|e| format!("{}: {e}", job.setup.corner.name));
-                slots.lock().expect("no thread panicked")[index] = Some(result);
-            });
-        }
+    let results: Vec<Result<Solution, String>> = corners::each(&jobs, args.jobs, |job| {
+        sweep::solve(&job.setup, &stage).map_err(|e| format!("{}: {e}", job.setup.corner.name))
     });
 
     let several = jobs.len() > 1;
@@ -116,7 +98,7 @@ pub fn run(args: &RailsArgs) -> Result<(), String> {
     let mut least_margin: Option<(f64, String)> = None;
     for (job, result) in jobs.iter().zip(results) {
         let name = &job.setup.corner.name;
-        let solution = match result.expect("every job ran") {
+        let solution = match result {
             Ok(solution) => solution,
             Err(message) => {
                 println!("ERROR {message}");

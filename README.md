@@ -60,7 +60,7 @@ lef21 3.0.0-pre.2 writes `MACRO name ;` and `SITE name ;` with a semicolon after
 | `benches/cold_corner/` | fa_qr_1 at ss hot and cold on the final rails, and the slow-corner comparison |
 | `benches/sizing/` | the schematic sizing sweep of fa_qr_1 beside the kit's fa_2 and our own fa_2 (`sweep.sh`, `measure.sh`, `dicla sizing`) |
 | `benches/lsr_1/` | lsr_1's input noise margins and output levels at eight corners on the final rails |
-| `benches/levels/` | output levels over every input vector and both noise margins of the reduced-swing inputs, for fa_qr_1 and cmp42_qr_1 at all eight corners and lsr_1 at signoff's three (`dicla levels`) |
+| `benches/levels/` | output levels over every input vector and both noise margins of the reduced-swing inputs, for fa_qr_1, cmp42_qr_1 and lsr_1 at all eight corners (`dicla levels`) |
 | `benches/arcs/` | the arcs deck and its reader, shared by the cold-corner and sizing benches |
 | `benches/tap_1.sp` | tap_1's rail-current bench |
 | `benches/check.sh`, `benches/corners.sh` | the bench tests' harness, and the corner names shared by the benches |
