@@ -10,10 +10,10 @@ So far the template carries the fixes of R1 and R2: ``templates/qr16.toml``
 places the Vs2 and Vd2 straps on tracks 1 and 3, each 0.26 um wide, and takes
 landings on tracks 5 to 14 only. The LEF round trip of R13 has its test. The
 rails bench (``benches/rails/``, ``doc/inner_rails.rst``) covers R5, R14, R16
-and R19. The levels bench (``benches/levels/``) covers R6, R7 and R18, and the
-fault cmp42_x4_cin covers R8. R7's rows fail under mismatch and are listed in
-``signoff/pending``. The other covering tests are still open, as the last
-column says.
+and R19. The levels bench (``benches/levels/``) covers R6, R7 and R18. The
+fault cmp42_x4_cin covers R8 and the fault strap_moved covers R9. R7's rows
+fail under mismatch and are listed in ``signoff/pending``. The other covering
+tests are still open, as the last column says.
 
 First review
 ------------
@@ -138,8 +138,9 @@ First review
      - medium
      - There is no per-cell override, and every cell is compared with the qr16
        template. The fault moves the strap in a copy's built GDS and LEF.
-     - Open: that fault entry (the abutment check fails on the copy and passes
-       on the clean build).
+     - The fault strap_moved: ``make check`` (``dicla check abutment``) fails
+       on the copy with the strap on track 4 and passes on the clean build,
+       in ``signoff run signoff/dicla.toml --only faults``.
    * - R10. Characterisation overran the CI time
      - Loading the models takes about 6 s per ngspice process against 0.2 to
        0.7 s per transient. About 170 side-state arcs over 7 by 7 points at two

@@ -1,5 +1,6 @@
 //! Integer-nanometre geometry, and the GDS and LEF views of a cell.
 
+pub mod flat;
 pub mod gds;
 pub mod layer;
 pub mod lef;

@@ -13,12 +13,16 @@ pub type Span2 = Spanned<[f64; 2]>;
 pub struct RawTemplate {
     pub name: Spanned<String>,
     pub grid: Um,
+    #[serde(default)]
+    pub outline: Option<Spanned<Vec<[i16; 2]>>>,
     pub site: RawSite,
     pub tracks: RawTracks,
     pub rail: Vec<RawRail>,
+    #[serde(default)]
     pub strap: Vec<RawStrap>,
     pub substrate: RawSubstrate,
     pub well: Vec<RawWell>,
+    #[serde(default)]
     pub band: Vec<RawBand>,
     pub profile: RawProfiles,
     pub pin: RawPin,

@@ -92,6 +92,8 @@ pub struct Template {
     pub file: PathBuf,
     pub name: String,
     pub grid: i64,
+    /// GDS layer and datatype pairs that may carry the cell outline, in order of preference.
+    pub outline: Vec<(i16, i16)>,
     pub site_name: String,
     pub site_width: i64,
     pub height: i64,
@@ -327,6 +329,15 @@ impl Reader<'_> {
             return Err(self.error(raw.grid.span(), format!("grid = {grid_value} is not a whole number of nm")));
         }
 
+        // outline layers, 235/4 unless the template names others
+        let outline = match &raw.outline {
+            None => vec![(235, 4)],
+            Some(list) if list.get_ref().is_empty() => {
+                return Err(self.error(list.span(), "outline names no layer".to_string()))
+            }
+            Some(list) => list.get_ref().iter().map(|[layer, datatype]| (*layer, *datatype)).collect(),
+        };
+
         // site and tracks
         let site_width = self.positive(&raw.site.width, grid, "site width")?;
         let height = self.positive(&raw.site.height, grid, "site height")?;
@@ -464,6 +475,7 @@ impl Reader<'_> {
             file: self.file.to_path_buf(),
             name: raw.name.get_ref().clone(),
             grid,
+            outline,
             site_name: raw.site.name.get_ref().clone(),
             site_width,
             height,

@@ -97,3 +97,28 @@ fn missing_file_fails() {
     let err = Template::load(Path::new("no/such/template.toml")).unwrap_err();
     assert!(err.message.contains("cannot read"), "{err}");
 }
+
+#[test]
+fn outline_layers_default_to_the_prboundary_of_qr16() {
+    assert_eq!(Template::load(&qr16()).unwrap().outline, vec![(235, 4)]);
+    let named = text().replace("grid = 0.005\n", "grid = 0.005\noutline = [[81, 4], [236, 0]]\n");
+    assert_eq!(parse(&named).unwrap().outline, vec![(81, 4), (236, 0)]);
+}
+
+#[test]
+fn empty_outline_list_fails() {
+    let broken = text().replace("grid = 0.005\n", "grid = 0.005\noutline = []\n");
+    let err = parse(&broken).unwrap_err();
+    assert!(err.message.contains("outline"), "{err}");
+    assert_eq!(err.line, Some(line_of(&broken, "outline = []")), "{err}");
+}
+
+#[test]
+fn reads_the_kit_template() {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../templates/sky130_fd_sc_hd.toml");
+    let template = Template::load(&path).unwrap();
+    assert_eq!((template.site_width, template.height), (460, 2720));
+    assert_eq!(template.outline, vec![(81, 4), (236, 0)]);
+    assert!(template.bands.is_empty());
+    assert_eq!(template.supply_nets(), ["VGND", "VPWR"]);
+}

@@ -6,6 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
+mod check;
 mod corners;
 mod levels;
 mod rails;
@@ -39,6 +40,10 @@ enum Command {
     Levels(levels::LevelsArgs),
     /// Tabulate a sizing sweep beside the kit's adder and pick its point
     Sizing(sizing::SizingArgs),
+    /// Hold cells to their template: abutment profiles, pins on tracks, LEF on the grid
+    Check(check::CheckArgs),
+    /// The library's report: every check of every cell, with signoff's lef and rebuilt items
+    Report(check::ReportArgs),
 }
 
 #[derive(Args)]
@@ -114,6 +119,8 @@ fn main() -> ExitCode {
         Command::Rails(args) => rails::run(args),
         Command::Sizing(args) => sizing::run(args),
         Command::Levels(args) => levels::run(args),
+        Command::Check(args) => return check::check(args),
+        Command::Report(args) => return check::report(args),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

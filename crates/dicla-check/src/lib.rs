@@ -1,0 +1,14 @@
+//! The kit's own checks of cells against their template: abutment and grid,
+//! and the report that joins them with signoff's items.
+
+pub mod abutment;
+pub mod error;
+pub mod grid;
+pub mod intervals;
+pub mod library;
+pub mod report;
+pub mod signoff;
+
+pub use error::CheckError;
+pub use library::{Cell, CellGds, CellLef, Library};
+pub use report::{Outcome, Report, Status};

@@ -1,0 +1,153 @@
+use clap::{Args, ValueEnum};
+use dicla_check::{abutment, grid, signoff, CheckError, Library, Outcome, Report};
+use dicla_tech::Template;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use std::time::Instant;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, ValueEnum)]
+pub enum Kind {
+    Abutment,
+    Grid,
+}
+
+impl Kind {
+    fn name(self) -> &'static str {
+        match self {
+            Kind::Abutment => abutment::CHECK,
+            Kind::Grid => grid::CHECK,
+        }
+    }
+}
+
+#[derive(Args)]
+pub struct Inputs {
+    #[arg(long, default_value = "templates/qr16.toml")]
+    template: PathBuf,
+    /// GDS files; each may hold many cells
+    #[arg(long, num_args = 1.., required = true)]
+    gds: Vec<PathBuf>,
+    /// LEF files; every macro in them is checked
+    #[arg(long, num_args = 1.., required = true)]
+    lef: Vec<PathBuf>,
+    /// check only these cells
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    /// write the report as JSON here too
+    #[arg(long)]
+    json: Option<PathBuf>,
+    /// misses printed under each failure
+    #[arg(long, default_value_t = 5)]
+    misses: usize,
+}
+
+#[derive(Args)]
+pub struct CheckArgs {
+    /// checks to run (all when none is named)
+    #[arg(value_enum)]
+    checks: Vec<Kind>,
+    #[command(flatten)]
+    inputs: Inputs,
+}
+
+#[derive(Args)]
+pub struct ReportArgs {
+    #[command(flatten)]
+    inputs: Inputs,
+    /// signoff's report.json, whose lef and rebuilt items join the report
+    #[arg(long)]
+    signoff: Option<PathBuf>,
+    /// signoff checks to read from it
+    #[arg(long = "signoff-check", default_values_t = ["lef".to_string(), "rebuilt".to_string()])]
+    signoff_checks: Vec<String>,
+    /// write the text report here as well as to the standard output
+    #[arg(long)]
+    text: Option<PathBuf>,
+}
+
+const ALL: [Kind; 2] = [Kind::Abutment, Kind::Grid];
+
+/// Failures exit 1; an input that cannot be read exits 2, so that a bench can tell the two apart.
+pub fn check(args: &CheckArgs) -> ExitCode {
+    let kinds: Vec<Kind> = if args.checks.is_empty() { ALL.to_vec() } else { args.checks.clone() };
+    finish(build(&args.inputs, &kinds, None, &[]), &args.inputs, None, &kinds)
+}
+
+pub fn report(args: &ReportArgs) -> ExitCode {
+    let checks: Vec<&str> = args.signoff_checks.iter().map(String::as_str).collect();
+    let report = build(&args.inputs, &ALL, args.signoff.as_deref(), &checks);
+    finish(report, &args.inputs, args.text.as_deref(), &ALL)
+}
+
+fn build(
+    inputs: &Inputs,
+    kinds: &[Kind],
+    signoff_report: Option<&Path>,
+    signoff_checks: &[&str],
+) -> Result<Report, CheckError> {
+    let started = Instant::now();
+    let template = Template::load(&inputs.template)?;
+    let library = Library::load(&template.outline, template.grid, &inputs.gds, &inputs.lef, &inputs.cells)?;
+
+    let mut outcomes: Vec<Outcome> = Vec::new();
+    if kinds.contains(&Kind::Abutment) {
+        outcomes.push(abutment::check_template(&template));
+    }
+    for cell in &library.cells {
+        for kind in kinds {
+            outcomes.push(match kind {
+                Kind::Abutment => abutment::check_cell(&template, &cell.name, cell.gds.as_ref()),
+                Kind::Grid => grid::check_cell(&template, &cell.name, &cell.lef),
+            });
+        }
+    }
+
+    let mut notes = Vec::new();
+    if let Some(path) = signoff_report {
+        let names: Vec<&str> = library.cells.iter().map(|c| c.name.as_str()).collect();
+        let (items, note) = signoff::read(path, &names, signoff_checks)?;
+        outcomes.extend(items);
+        notes.push(note);
+    }
+    // each cell's rows together, the template's first and signoff's after the kit's
+    let order = |outcome: &Outcome| -> (usize, bool) {
+        let position = library.cells.iter().position(|c| c.name == outcome.cell);
+        (position.map_or(0, |p| p + 1), outcome.by != "dicla")
+    };
+    outcomes.sort_by_key(order);
+    notes.push(format!(
+        "{} cells read and checked in {:.2} s",
+        library.cells.len(),
+        started.elapsed().as_secs_f64()
+    ));
+    Ok(Report::new(&template.name, library.cells.len(), outcomes, notes))
+}
+
+fn finish(result: Result<Report, CheckError>, inputs: &Inputs, text_path: Option<&Path>, kinds: &[Kind]) -> ExitCode {
+    let report = match result {
+        Ok(report) => report,
+        Err(error) => {
+            eprintln!("error: {error}");
+            return ExitCode::from(2);
+        }
+    };
+    let mut text = report.text(inputs.misses);
+    for kind in kinds {
+        text.push_str(&format!("{}_failures = {}\n", kind.name(), report.failures_of(kind.name())));
+    }
+    print!("{text}");
+    let writes = [(inputs.json.as_deref(), report.json()), (text_path, text)];
+    for (path, content) in writes {
+        if let Some(path) = path {
+            if let Err(message) = crate::write(path, &content) {
+                eprintln!("error: {message}");
+                return ExitCode::from(2);
+            }
+        }
+    }
+    if report.failures == 0 {
+        ExitCode::SUCCESS
+    } else {
+        ExitCode::FAILURE
+    }
+}

@@ -1,0 +1,201 @@
+#[path = "../../dicla-check/tests/common/mod.rs"]
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use common::*;
+use dicla_geom::{Layer, Rect};
+
+struct Run {
+    code: i32,
+    out: String,
+    err: String,
+}
+
+fn dicla(args: &[String]) -> Run {
+    let output = Command::new(env!("CARGO_BIN_EXE_dicla")).args(args).output().unwrap();
+    Run {
+        code: output.status.code().expect("dicla was killed by a signal"),
+        out: String::from_utf8_lossy(&output.stdout).into_owned(),
+        err: String::from_utf8_lossy(&output.stderr).into_owned(),
+    }
+}
+
+fn text(path: &Path) -> String {
+    path.display().to_string()
+}
+
+/// A clean cell, a cell with its Vs2 strap 5 nm high and one with pin A 5 nm
+/// right of its track, each in a GDS and LEF file of its own.
+fn library(test: &str) -> (PathBuf, Vec<PathBuf>, Vec<PathBuf>) {
+    let template = qr16();
+    let folder = scratch(test);
+    let clean_cell = clean(&template, "clean_qr_1");
+    let mut strap = clean(&template, "strap_qr_1");
+    swap(&mut strap, Layer::Met1, Rect::new(0, 380, 920, 640), &[Rect::new(0, 385, 920, 645)]);
+    let mut pin = clean(&template, "pin_qr_1");
+    move_pin(&mut pin, Rect::new(150, 1785, 320, 2295));
+
+    let (mut gds, mut lef) = (Vec::new(), Vec::new());
+    for layout in [clean_cell, strap, pin] {
+        let (g, l) = write(&folder, &layout);
+        gds.push(g);
+        lef.push(l);
+    }
+    (folder, gds, lef)
+}
+
+fn check_args(gds: &[PathBuf], lef: &[PathBuf]) -> Vec<String> {
+    let mut args = vec!["check".to_string(), "--template".to_string(), text(&qr16_path()), "--gds".to_string()];
+    args.extend(gds.iter().map(|p| text(p)));
+    args.push("--lef".to_string());
+    args.extend(lef.iter().map(|p| text(p)));
+    args
+}
+
+fn extend(args: &mut Vec<String>, more: &[&str]) {
+    args.extend(more.iter().map(|a| a.to_string()));
+}
+
+fn last_lines(out: &str, count: usize) -> Vec<&str> {
+    let lines: Vec<&str> = out.lines().collect();
+    lines[lines.len().saturating_sub(count)..].to_vec()
+}
+
+#[test]
+fn clean_cell_exits_0() {
+    let (_, gds, lef) = library("cli-clean");
+    let run = dicla(&check_args(&gds[..1], &lef[..1]));
+    assert_eq!(run.code, 0, "{}{}", run.out, run.err);
+    assert_eq!(last_lines(&run.out, 2), ["abutment_failures = 0", "grid_failures = 0"], "{}", run.out);
+}
+
+#[test]
+fn failures_exit_1_with_their_counts() {
+    let (_, gds, lef) = library("cli-failures");
+    let run = dicla(&check_args(&gds, &lef));
+    assert_eq!(run.code, 1, "{}{}", run.out, run.err);
+    assert_eq!(last_lines(&run.out, 2), ["abutment_failures = 1", "grid_failures = 1"], "{}", run.out);
+    assert!(run.out.contains("right side, met1 at the side: expected 0.38 to 0.64, found 0.385 to 0.645"), "{}", run.out);
+}
+
+#[test]
+fn named_checks_print_only_their_counts() {
+    let (_, gds, lef) = library("cli-grid-only");
+    let mut args = check_args(&gds, &lef);
+    args.insert(1, "grid".to_string());
+    let run = dicla(&args);
+    assert_eq!(run.code, 1, "{}{}", run.out, run.err);
+    assert_eq!(last_lines(&run.out, 2), ["failures = 1", "grid_failures = 1"], "{}", run.out);
+}
+
+#[test]
+fn named_cell_is_checked_alone() {
+    let (_, gds, lef) = library("cli-one-cell");
+    let mut args = check_args(&gds, &lef);
+    extend(&mut args, &["--cell", "clean_qr_1"]);
+    let run = dicla(&args);
+    assert_eq!(run.code, 0, "{}{}", run.out, run.err);
+    assert!(!run.out.contains("strap_qr_1"), "{}", run.out);
+}
+
+#[test]
+fn json_failures_match_the_text() {
+    let (folder, gds, lef) = library("cli-json");
+    let json = folder.join("check.json");
+    let mut args = check_args(&gds, &lef);
+    extend(&mut args, &["--json", &text(&json)]);
+    let run = dicla(&args);
+    assert_eq!(run.code, 1, "{}{}", run.out, run.err);
+    assert!(run.out.contains("\nfailures = 2\n"), "{}", run.out);
+    let written = std::fs::read_to_string(&json).unwrap();
+    let failures: Vec<&str> = written.lines().filter(|l| l.trim_start().starts_with("\"failures\":")).collect();
+    assert_eq!(failures, ["  \"failures\": 2"], "{written}");
+}
+
+#[test]
+fn macro_without_gds_cell_is_a_fail_row() {
+    let (_, gds, lef) = library("cli-no-gds");
+    let run = dicla(&check_args(&gds[..1], &lef[..2]));
+    assert_eq!(run.code, 1, "{}{}", run.out, run.err);
+    let row = run.out.lines().find(|l| l.starts_with("strap_qr_1") && l.contains(" abutment ")).unwrap_or("");
+    assert!(row.contains("FAIL") && row.contains("no GDS file given holds this cell"), "{}", run.out);
+    assert_eq!(last_lines(&run.out, 2), ["abutment_failures = 1", "grid_failures = 0"], "{}", run.out);
+}
+
+// inputs that cannot be read
+
+fn assert_exit_2(run: &Run, file: &Path) {
+    assert_eq!(run.code, 2, "{}{}", run.out, run.err);
+    assert!(run.err.contains(&format!("error: {}", file.display())), "{}", run.err);
+}
+
+#[test]
+fn missing_template_exits_2() {
+    let (folder, gds, lef) = library("cli-no-template");
+    let template = folder.join("none.toml");
+    let mut args = check_args(&gds, &lef);
+    args[2] = text(&template);
+    assert_exit_2(&dicla(&args), &template);
+}
+
+#[test]
+fn garbled_gds_exits_2() {
+    let (_, _, lef) = library("cli-garbled-gds");
+    let garbled = case("garbled-gds.txt");
+    assert_exit_2(&dicla(&check_args(&[garbled.clone()], &lef)), &garbled);
+}
+
+#[test]
+fn missing_lef_exits_2() {
+    let (folder, gds, _) = library("cli-no-lef");
+    let missing = folder.join("none.lef");
+    assert_exit_2(&dicla(&check_args(&gds, &[missing.clone()])), &missing);
+}
+
+#[test]
+fn unknown_cell_exits_2() {
+    let (_, gds, lef) = library("cli-unknown-cell");
+    let mut args = check_args(&gds, &lef);
+    extend(&mut args, &["--cell", "unknown_qr_1"]);
+    let run = dicla(&args);
+    assert_exit_2(&run, &lef[0]);
+    assert!(run.err.contains("no LEF file given holds a macro named unknown_qr_1"), "{}", run.err);
+}
+
+// the report with signoff's items
+
+fn signoff_report(folder: &Path, lef_check: &str) -> PathBuf {
+    let path = folder.join("report.json");
+    let item = r#"{"name": "clean_qr_1/cover", "status": "pass", "text": "pins cover their GDS shapes"}"#;
+    let json = format!(
+        r#"{{"version": "0.3", "verdict": "pass", "checks": {{"{lef_check}": {{"items": [{item}]}}, "rebuilt": {{"items": []}}}}}}"#
+    );
+    std::fs::write(&path, json).unwrap();
+    path
+}
+
+#[test]
+fn report_joins_signoff_items() {
+    let (folder, gds, lef) = library("cli-report");
+    let report = signoff_report(&folder, "lef");
+    let mut args = check_args(&gds[..1], &lef[..1]);
+    args[0] = "report".to_string();
+    extend(&mut args, &["--signoff", &text(&report), "--signoff-check", "lef"]);
+    let run = dicla(&args);
+    assert_eq!(run.code, 0, "{}{}", run.out, run.err);
+    assert!(run.out.lines().any(|l| l.starts_with("clean_qr_1") && l.contains(" signoff ") && l.contains("PASS")), "{}", run.out);
+}
+
+#[test]
+fn report_without_lef_section_exits_2() {
+    let (folder, gds, lef) = library("cli-report-no-lef");
+    let report = signoff_report(&folder, "drc");
+    let mut args = check_args(&gds[..1], &lef[..1]);
+    args[0] = "report".to_string();
+    extend(&mut args, &["--signoff", &text(&report)]);
+    let run = dicla(&args);
+    assert_exit_2(&run, &report);
+    assert!(run.err.contains("checks.lef"), "{}", run.err);
+}

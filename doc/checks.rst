@@ -1,0 +1,112 @@
+The kit's checks
+================
+
+``dicla check`` holds every cell to its row template, which the kit's DRC and
+LVS cannot do: a strap one track off, or a pin 5 nm beside its track, is clean
+in both. It reads the template (``templates/qr16.toml`` for our cells), the GDS
+and the LEF, and checks each LEF macro against the GDS cell of the same name.
+
+.. code-block:: sh
+
+   target/release/dicla check --template templates/qr16.toml \
+       --gds build/gds/*.gds --lef build/lef/*.lef
+
+It prints one line for each cell and check, the misses under each failure, a
+summary and the count of failures per check. It exits 0 when every check
+passes, 1 when one fails, and 2 when a template, GDS or LEF cannot be read, in
+which case it names the file and the line, macro or cell where reading
+stopped. ``--json FILE`` writes the same report as JSON, ``--cell NAME``
+checks only the named cells, and ``abutment`` or ``grid`` before the options
+runs one check alone. ``make check`` runs it on ``build/`` as built, and CI
+stops on a failure.
+
+GDS files are flattened (references with 90 degree turns and reflections,
+polygons and flush or extended paths), so the kit's own hierarchical cells
+read as well as ours. An angled edge on any layer is an error. The outline is
+taken from the first of the template's ``outline`` layers that the cell draws,
+235/4 for qr16.
+
+Abutment
+--------
+
+Two cells abut cleanly when each shows the same rails, wells and implants at
+its sides, on the same lines. The check therefore reads each side of a cell as
+a set of y intervals per layer and compares it with the template's profiles.
+Mirroring a cell swaps its sides, so checking both sides covers the plain and
+the mirrored pair.
+
+=========  ==========================  ======================================
+Layer      Where the side is read      Expected
+=========  ==========================  ======================================
+nwell      from 0.19 um outside the    the profile's nwell intervals, at every
+           side up to the side         edge within the overhang
+nsdm,      on the side                 the profile's intervals
+psdm,
+hvtp
+met1       on the side                 the rails and straps, merged
+=========  ==========================  ======================================
+
+A side passes when it equals the core profile or the tap profile. When it
+equals neither, its misses are reported against the profile with fewer misses,
+and each names the cell, the side, the layer, the line expected and the line
+found, for example::
+
+   left side, met1 at the side: expected 1.06 to 1.32, found 1.4 to 1.66 (nearest profile: core)
+
+Three more rules apply to the whole cell. Each rail and strap must be drawn
+over the whole width. A layer that crosses the top or bottom edge must run the
+whole width there (from -0.19 to the width plus 0.19 um for nwell), because
+the flipped row above or below overlaps it. A cut on the edge (licon, mcon or
+via) must be centred on the edge and on a vertical track, so that the flipped
+row's contacts fall on the same squares. A cell with a core side and a tap side
+fails this rule, because hvtp and the logic psdm stop inside it.
+
+The template's profiles are checked against each other once, in the row
+``template qr16``. Within a profile nsdm may butt psdm but never overlap it,
+every nwell interval must lie in one of the template's wells, and where two
+profiles meet (core beside tap in both orders and each beside itself), a well
+meets only a well of its own net on the same lines. Rails and straps must not
+overlap.
+
+Grid
+----
+
+Every signal pin of the LEF must have a rectangle on the pin layer (li1)
+centred on a vertical track, at x = 0.23 + 0.46 i. A crossing of vertical track
+i and horizontal track k counts when an mcon square (0.17 um) centred on it
+lies inside the pin's shapes, and a pin needs crossings on at least two of the
+landing tracks 5 to 14 on one vertical track. A pin whose crossings are all on
+tracks 0 to 4 therefore fails, because no via1 can land beside a strap there.
+Every LEF coordinate and SIZE must lie on the 5 nm manufacturing grid, and a
+value off it is listed as written in the file (``pin A li1 2.4475 is off the
+0.005 um grid``).
+
+The GDS grid and the width in whole sites are judged by signoff (its drc and
+lef checks), so the kit does not repeat them.
+
+The report
+----------
+
+``dicla report`` runs both checks and adds signoff's lef and rebuilt items
+from ``build/signoff/dicla/report.json``. LEF against GDS (size, pins on their
+nets' metal, all metal under a PIN or OBS) is signoff's lef check, and the
+report marks those rows ``signoff``. A cell with no item in that report fails,
+and a report that cannot be read or lacks the lef or rebuilt check stops the
+command. ``make test`` prints it after signoff, with the JSON in
+``build/report/dicla.json``.
+
+Faults
+------
+
+Both faults are planted by ``tests/faults/move_pin.py`` in a copy's built GDS
+and LEF, which it changes together so that signoff's lef check still passes.
+The template is never changed for one cell (design review R9).
+
+=================  ==================================  ======================
+Fault              Planted                             Caught by
+=================  ==================================  ======================
+strap_moved        fa_qr_1's Vd2 strap, met1 and pin,  ``make check``:
+                   0.34 um up to track 4               met1 at both sides
+pin_off_track      fa_qr_1's pin A, 0.005 um right     ``make check``: pin A
+                                                       off its track
+=================  ==================================  ======================
