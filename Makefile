@@ -58,11 +58,13 @@ check:
 
 # The pending list is printed whatever the verdict, and the verdict decides the
 # exit. The levels bench runs inside signoff, so its runs log their own times.
+# The faults' builds and commands run make in copies, so signoff gets no
+# STAGE_LOG and their stages stay out of the CI table.
 LEVELS_TIMES := $(CURDIR)/build/levels-times.txt
 
 signoff:
 	@mkdir -p build && rm -f $(LEVELS_TIMES)
-	@LEVELS_TIMES=$(LEVELS_TIMES) $(STAGE) signoff signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	@LEVELS_TIMES=$(LEVELS_TIMES) $(STAGE) signoff env -u STAGE_LOG signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	scripts/levels-times $(LEVELS_TIMES) || status=1; \
 	$(MAKE) --no-print-directory report || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -110,3 +110,68 @@ strap_moved        fa_qr_1's Vd2 strap, met1 and pin,  ``make check``:
 pin_off_track      fa_qr_1's pin A, 0.005 um right     ``make check``: pin A
                                                        off its track
 =================  ==================================  ======================
+
+The kit's own cells
+-------------------
+
+``templates/sky130_fd_sc_hd.toml`` describes the kit's unithd row (0.46 by
+2.72 um) with numbers read from the kit's GDS, LEF and technology LEF. Its
+outline layer is areaid.sc (81/4), which every cell draws, because prBoundary
+is missing on the tap and fill cells and is one row tall on the double-height
+lsbuf cells. The met1 landing tracks are 1 to 6: a via1 landing on track 1 or
+6 keeps exactly 0.14 um from a rail. ``make report-hd`` runs both checks on
+every macro of the kit's LEF, beside signoff's lef check on the same cells
+(``signoff/hd.toml``, on the kit's GDS split into one file per cell by
+``scripts/hd-split``). CI prints the report and does not gate on it, but fails
+when it cannot be made.
+
+The report on the kit's 437 cells, from ``make report-hd`` at commit f9767e2:
+
+========  ====  ====  ================================================
+Check     Pass  Fail  Why cells fail
+========  ====  ====  ================================================
+abutment  348   89    81 cells start psdm above the core profile's
+                      1.355 at a side (flip-flops, latches and clock
+                      gates at 1.685 on the left, decaps at 1.485, buf_1
+                      and clkbuf_1 at 1.42, conb_1 and 18 other gates),
+                      the seven double-height lsbuf cells are 5.44 um
+                      tall, and probec_p_8's met1 runs past its side
+grid      19    418   1,647 signal pins in 414 cells have no li1
+                      rectangle centred on a 0.46 um li1 track, and 804
+                      pins in 347 cells cross fewer than two landing
+                      tracks on one vertical track; no LEF value is off
+                      the grid
+lef       430   7     signoff: the double-height lsbuf cells, whose
+                      prBoundary is one row tall
+========  ====  ====  ================================================
+
+The kit's cells are drawn for a router that reaches pins anywhere on li1, so a
+failing grid row says that a cell does not follow our template's pin rule, not
+that it is broken.
+
+Speed against per-cell DRC
+--------------------------
+
+Checking cells today means one KLayout DRC run per cell. ``scripts/hd-drc-timing``
+times both in one run on one machine: ``dicla check`` over the whole kit
+library three times, then the kit's deck (``sky130A_mr.drc`` with FEOL, BEOL
+and off-grid rules, one thread) on each of the 437 cells, three runs at a time.
+The figures below are from that script at commit f9767e2, on three cores of an
+8-core machine while a CI run held two others (load average 1.7 at the start,
+5.2 at the end).
+
+=======================================================  ================
+Run                                                      Wall time
+=======================================================  ================
+``dicla check``, abutment and grid, 437 cells             0.23 to 0.36 s
+KLayout DRC, one run per cell, summed                     3,178 s
+KLayout DRC, the same 437 runs three at a time            1,063 s
+=======================================================  ================
+
+A DRC run took 4.8 to 10.9 s a cell (7.3 s on average), of which the deck's
+own elapsed time was 3.2 s on average, the rest being KLayout starting and
+loading the deck. The whole template check of the library therefore takes less
+time than starting one DRC run. The two do not check the same things. DRC
+finds rule faults inside a cell (it flagged only tapvgnd_1 and tapvgnd2_1, for
+met1 area, when run alone), while ``dicla check`` finds a cell that is clean
+on its own but does not keep the row's lines.

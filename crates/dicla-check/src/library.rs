@@ -137,7 +137,9 @@ fn cell_gds(file: &Path, flat: &FlatCell, outline_layers: &[(i16, i16)]) -> Cell
     }
 }
 
-/// Reads the macros of one LEF file.
+/// Reads the macros of one LEF file. dicla_geom's reader refuses a value off
+/// the nanometre, which the grid check must report instead, so this one reads
+/// lef21's decimals itself.
 pub fn read_lef(file: &Path, grid: i64) -> Result<Vec<(String, CellLef)>, CheckError> {
     std::fs::File::open(file).map_err(|error| fail(file, None, format!("cannot read: {error}")))?;
     let library = LefLibrary::open(file).map_err(|error| fail(file, None, format!("not a LEF file: {error}")))?;
