@@ -12,7 +12,7 @@ and the LEF, and checks each LEF macro against the GDS cell of the same name.
        --gds build/gds/*.gds --lef build/lef/*.lef
 
 It prints one line for each cell and check, the misses under each failure, a
-summary and the count of failures per check. It exits 0 when every check
+summary of passes and failures per check. It exits 0 when every check
 passes, 1 when one fails, and 2 when a template, GDS or LEF cannot be read, in
 which case it names the file and the line, macro or cell where reading
 stopped. ``--json FILE`` writes the same report as JSON, ``--cell NAME``

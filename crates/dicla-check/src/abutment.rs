@@ -199,7 +199,7 @@ pub fn check_cell(template: &Template, name: &str, gds: Option<&CellGds>) -> Out
         for edge in [0, height] {
             for cut in cell.rects(layer).iter().filter(|r| r.y0 < edge && edge < r.y1) {
                 let centred = cut.y0 + cut.y1 == 2 * edge;
-                let on_track = (cut.x0 + cut.x1 - 2 * template.vertical_offset).rem_euclid(2 * template.vertical_pitch) == 0;
+                let on_track = template.off_column_twice(cut.x0 + cut.x1) == 0;
                 if !centred || !on_track {
                     misses.push(format!(
                         "{} {cut} crosses the {} edge off {}",
@@ -246,23 +246,7 @@ impl Outside {
 }
 
 fn layer_name(layer: Layer) -> &'static str {
-    match layer {
-        Layer::Nwell => "nwell",
-        Layer::Diff => "diff",
-        Layer::Tap => "tap",
-        Layer::Poly => "poly",
-        Layer::Licon => "licon",
-        Layer::Npc => "npc",
-        Layer::Nsdm => "nsdm",
-        Layer::Psdm => "psdm",
-        Layer::Hvtp => "hvtp",
-        Layer::Li1 => "li1",
-        Layer::Mcon => "mcon",
-        Layer::Met1 => "met1",
-        Layer::Via => "via",
-        Layer::Met2 => "met2",
-        _ => "label or pin",
-    }
+    layer.name().unwrap_or("label or pin")
 }
 
 /// Checks the template's own profiles once: no implant overlaps the other

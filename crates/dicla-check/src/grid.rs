@@ -20,15 +20,6 @@ pub struct PinTracks {
     pub crossings: Vec<usize>,
 }
 
-fn column_of(template: &Template, centre_twice: i64) -> (usize, i64) {
-    // centre_twice is twice the x centre, which keeps odd widths exact
-    let pitch = 2 * template.vertical_pitch;
-    let from_first = centre_twice - 2 * template.vertical_offset;
-    let column = ((from_first + pitch / 2).div_euclid(pitch)).max(0);
-    let off = (from_first - column * pitch).abs();
-    (column as usize, off)
-}
-
 /// A crossing of vertical track i and landing track k counts when an mcon
 /// centred on it lies inside the pin's shapes on the pin layer.
 pub fn pin_tracks(template: &Template, width: i64, pin: &LefPinView) -> PinTracks {
@@ -40,7 +31,7 @@ pub fn pin_tracks(template: &Template, width: i64, pin: &LefPinView) -> PinTrack
         .collect();
     let off_track_twice = rects
         .iter()
-        .map(|r| column_of(template, r.x0 + r.x1).1)
+        .map(|r| template.off_column_twice(r.x0 + r.x1))
         .min()
         .unwrap_or(i64::MAX);
 

@@ -109,14 +109,6 @@ impl Report {
         }
     }
 
-    /// Failures of one check by the kit, for the signoff bench.
-    pub fn failures_of(&self, check: &str) -> usize {
-        self.outcomes
-            .iter()
-            .filter(|o| o.check == check && o.by == "dicla" && o.status == Status::Fail)
-            .count()
-    }
-
     /// One line a cell and check; a failure lists up to `misses` of its misses
     /// below it, and none when `misses` is 0.
     pub fn text(&self, misses: usize) -> String {

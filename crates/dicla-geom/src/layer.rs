@@ -94,25 +94,30 @@ impl Layer {
         }
     }
 
-    pub fn from_name(name: &str) -> Option<Layer> {
-        let layer = match name {
-            "nwell" => Layer::Nwell,
-            "diff" => Layer::Diff,
-            "tap" => Layer::Tap,
-            "poly" => Layer::Poly,
-            "licon" => Layer::Licon,
-            "npc" => Layer::Npc,
-            "nsdm" => Layer::Nsdm,
-            "psdm" => Layer::Psdm,
-            "hvtp" => Layer::Hvtp,
-            "li1" => Layer::Li1,
-            "mcon" => Layer::Mcon,
-            "met1" => Layer::Met1,
-            "via" => Layer::Via,
-            "met2" => Layer::Met2,
+    /// The kit's name of a drawing layer; None for label, pin and outline purposes.
+    pub fn name(self) -> Option<&'static str> {
+        let name = match self {
+            Layer::Nwell => "nwell",
+            Layer::Diff => "diff",
+            Layer::Tap => "tap",
+            Layer::Poly => "poly",
+            Layer::Licon => "licon",
+            Layer::Npc => "npc",
+            Layer::Nsdm => "nsdm",
+            Layer::Psdm => "psdm",
+            Layer::Hvtp => "hvtp",
+            Layer::Li1 => "li1",
+            Layer::Mcon => "mcon",
+            Layer::Met1 => "met1",
+            Layer::Via => "via",
+            Layer::Met2 => "met2",
             _ => return None,
         };
-        Some(layer)
+        Some(name)
+    }
+
+    pub fn from_name(name: &str) -> Option<Layer> {
+        Layer::ALL.iter().copied().find(|layer| layer.name() == Some(name))
     }
 
     /// Label purpose that goes with a drawing layer, where the kit has one.

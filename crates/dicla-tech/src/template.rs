@@ -199,6 +199,15 @@ impl Template {
         self.vertical_offset + self.vertical_pitch * i as i64
     }
 
+    /// Twice the distance from an x centre to the nearest vertical track, given
+    /// twice the centre so that a centre on a half nanometre stays exact.
+    pub fn off_column_twice(&self, centre_twice: i64) -> i64 {
+        let pitch = 2 * self.vertical_pitch;
+        let from_first = centre_twice - 2 * self.vertical_offset;
+        let nearest = (from_first + pitch / 2).div_euclid(pitch).max(0);
+        (from_first - nearest * pitch).abs()
+    }
+
     pub fn band(&self, name: &str) -> Option<&Band> {
         self.bands.iter().find(|b| b.name == name)
     }

@@ -122,3 +122,12 @@ fn reads_the_kit_template() {
     assert!(template.bands.is_empty());
     assert_eq!(template.supply_nets(), ["VGND", "VPWR"]);
 }
+
+#[test]
+fn distance_to_the_nearest_vertical_track() {
+    let template = Template::load(&qr16()).unwrap();
+    assert_eq!(template.off_column_twice(2 * 230), 0);
+    assert_eq!(template.off_column_twice(2 * 235), 10);
+    assert_eq!(template.off_column_twice(2 * 685), 10);
+    assert_eq!(template.off_column_twice(2 * 230 + 1), 1);
+}

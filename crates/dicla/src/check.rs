@@ -11,15 +11,6 @@ pub enum Kind {
     Grid,
 }
 
-impl Kind {
-    fn name(self) -> &'static str {
-        match self {
-            Kind::Abutment => abutment::CHECK,
-            Kind::Grid => grid::CHECK,
-        }
-    }
-}
-
 #[derive(Args)]
 pub struct Inputs {
     #[arg(long, default_value = "templates/qr16.toml")]
@@ -67,16 +58,16 @@ pub struct ReportArgs {
 
 const ALL: [Kind; 2] = [Kind::Abutment, Kind::Grid];
 
-/// Failures exit 1; an input that cannot be read exits 2, so that a bench can tell the two apart.
+/// Failures exit 1; an input that cannot be read exits 2, so that a script can tell the two apart.
 pub fn check(args: &CheckArgs) -> ExitCode {
     let kinds: Vec<Kind> = if args.checks.is_empty() { ALL.to_vec() } else { args.checks.clone() };
-    finish(build(&args.inputs, &kinds, None, &[]), &args.inputs, None, &kinds)
+    finish(build(&args.inputs, &kinds, None, &[]), &args.inputs, None)
 }
 
 pub fn report(args: &ReportArgs) -> ExitCode {
     let checks: Vec<&str> = args.signoff_checks.iter().map(String::as_str).collect();
     let report = build(&args.inputs, &ALL, args.signoff.as_deref(), &checks);
-    finish(report, &args.inputs, args.text.as_deref(), &ALL)
+    finish(report, &args.inputs, args.text.as_deref())
 }
 
 fn build(
@@ -123,7 +114,7 @@ fn build(
     Ok(Report::new(&template.name, library.cells.len(), outcomes, notes))
 }
 
-fn finish(result: Result<Report, CheckError>, inputs: &Inputs, text_path: Option<&Path>, kinds: &[Kind]) -> ExitCode {
+fn finish(result: Result<Report, CheckError>, inputs: &Inputs, text_path: Option<&Path>) -> ExitCode {
     let report = match result {
         Ok(report) => report,
         Err(error) => {
@@ -131,10 +122,7 @@ fn finish(result: Result<Report, CheckError>, inputs: &Inputs, text_path: Option
             return ExitCode::from(2);
         }
     };
-    let mut text = report.text(inputs.misses);
-    for kind in kinds {
-        text.push_str(&format!("{}_failures = {}\n", kind.name(), report.failures_of(kind.name())));
-    }
+    let text = report.text(inputs.misses);
     print!("{text}");
     let writes = [(inputs.json.as_deref(), report.json()), (text_path, text)];
     for (path, content) in writes {

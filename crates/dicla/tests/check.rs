@@ -58,9 +58,16 @@ fn extend(args: &mut Vec<String>, more: &[&str]) {
     args.extend(more.iter().map(|a| a.to_string()));
 }
 
-fn last_lines(out: &str, count: usize) -> Vec<&str> {
-    let lines: Vec<&str> = out.lines().collect();
-    lines[lines.len().saturating_sub(count)..].to_vec()
+/// The kit's pass and fail counts of one check, from the summary.
+fn tally(out: &str, check: &str) -> Option<(usize, usize)> {
+    let summary = out.split("\nsummary:\n").nth(1)?;
+    summary.lines().find_map(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            [name, "dicla", pass, "pass,", fail, "fail"] if *name == check => Some((pass.parse().ok()?, fail.parse().ok()?)),
+            _ => None,
+        }
+    })
 }
 
 #[test]
@@ -68,7 +75,7 @@ fn clean_cell_exits_0() {
     let (_, gds, lef) = library("cli-clean");
     let run = dicla(&check_args(&gds[..1], &lef[..1]));
     assert_eq!(run.code, 0, "{}{}", run.out, run.err);
-    assert_eq!(last_lines(&run.out, 2), ["abutment_failures = 0", "grid_failures = 0"], "{}", run.out);
+    assert_eq!((tally(&run.out, "abutment"), tally(&run.out, "grid")), (Some((2, 0)), Some((1, 0))), "{}", run.out);
 }
 
 #[test]
@@ -76,18 +83,19 @@ fn failures_exit_1_with_their_counts() {
     let (_, gds, lef) = library("cli-failures");
     let run = dicla(&check_args(&gds, &lef));
     assert_eq!(run.code, 1, "{}{}", run.out, run.err);
-    assert_eq!(last_lines(&run.out, 2), ["abutment_failures = 1", "grid_failures = 1"], "{}", run.out);
+    assert_eq!((tally(&run.out, "abutment"), tally(&run.out, "grid")), (Some((3, 1)), Some((2, 1))), "{}", run.out);
     assert!(run.out.contains("right side, met1 at the side: expected 0.38 to 0.64, found 0.385 to 0.645"), "{}", run.out);
 }
 
 #[test]
-fn named_checks_print_only_their_counts() {
+fn named_checks_run_alone() {
     let (_, gds, lef) = library("cli-grid-only");
     let mut args = check_args(&gds, &lef);
     args.insert(1, "grid".to_string());
     let run = dicla(&args);
     assert_eq!(run.code, 1, "{}{}", run.out, run.err);
-    assert_eq!(last_lines(&run.out, 2), ["failures = 1", "grid_failures = 1"], "{}", run.out);
+    assert_eq!((tally(&run.out, "abutment"), tally(&run.out, "grid")), (None, Some((2, 1))), "{}", run.out);
+    assert!(run.out.ends_with("\nfailures = 1\n"), "{}", run.out);
 }
 
 #[test]
@@ -121,7 +129,7 @@ fn macro_without_gds_cell_is_a_fail_row() {
     assert_eq!(run.code, 1, "{}{}", run.out, run.err);
     let row = run.out.lines().find(|l| l.starts_with("strap_qr_1") && l.contains(" abutment ")).unwrap_or("");
     assert!(row.contains("FAIL") && row.contains("no GDS file given holds this cell"), "{}", run.out);
-    assert_eq!(last_lines(&run.out, 2), ["abutment_failures = 1", "grid_failures = 0"], "{}", run.out);
+    assert_eq!((tally(&run.out, "abutment"), tally(&run.out, "grid")), (Some((2, 1)), Some((2, 0))), "{}", run.out);
 }
 
 // inputs that cannot be read
