@@ -7,6 +7,7 @@ STAGE := scripts/stage
 SIGNOFF_CONFIG := signoff/dicla.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 
 # cells/NAME with a stick source cells/NAME/NAME.stick
 CELL_DIRS := $(foreach dir,$(wildcard cells/*),$(if $(wildcard $(dir)/$(notdir $(dir)).stick),$(dir)))
@@ -53,8 +54,22 @@ unit: kit
 # faults of signoff run it on a copy whose built GDS and LEF were changed.
 REPORT := build/report
 
+#
+# Two generated rows, the second one flipped, hold the cells narrower than the
+# tap pitch. A second pair adds cmp42_qr_1, which at 27.6 um is wider than the
+# pitch, so its taps stand 28.06 um apart. That failure is a listed miss in
+# signoff/pending and does not gate, but a row that cannot be made or read does.
+ROWS := build/rows
+ROW = $(DICLA) row --template $(TEMPLATE) --gds build/gds/*.gds --lef build/lef/*.lef --rows 2
+ROW_CELLS := fa_qr_1 lsr_1 fa_2 lsr_1 fa_qr_1 fa_2
+WIDE_ROW_CELLS := fa_qr_1 lsr_1 cmp42_qr_1 fa_2
+
 check:
-	@$(STAGE) dicla-check $(DICLA) check --template $(TEMPLATE) --gds build/gds/*.gds --lef build/lef/*.lef --json $(REPORT)/check.json --misses 20
+	@$(STAGE) dicla-row $(ROW) --name narrow --out $(ROWS)/narrow.gds --cells $(ROW_CELLS)
+	@$(STAGE) dicla-check $(DICLA) check --template $(TEMPLATE) --tech $(TECH) --gds build/gds/*.gds --lef build/lef/*.lef --row $(ROWS)/narrow.gds --json $(REPORT)/check.json --misses 20
+	@$(STAGE) dicla-row-wide sh -c '$(ROW) --name wide --out $(ROWS)/wide.gds --cells $(WIDE_ROW_CELLS) && \
+	{ $(DICLA) check wells --template $(TEMPLATE) --tech $(TECH) --gds build/gds/*.gds --lef build/lef/*.lef --cell tap_1 --row $(ROWS)/wide.gds --misses 3; \
+	status=$$?; test $$status -le 1 && echo "listed miss: the wide rows (signoff/pending project:cell:cmp42_tap_pitch)"; test $$status -le 1; }'
 
 # The pending list is printed whatever the verdict, and the verdict decides the
 # exit. The levels bench runs inside signoff, so its runs log their own times.
@@ -73,7 +88,8 @@ signoff:
 # items. Its own failures are gated by check and by signoff, so it only prints.
 report:
 	@echo "== dicla report"
-	@$(STAGE) dicla-report sh -c '$(DICLA) report --template $(TEMPLATE) --gds build/gds/*.gds --lef build/lef/*.lef --signoff build/signoff/dicla/report.json --json $(REPORT)/dicla.json --text $(REPORT)/dicla.txt --misses 20; test $$? -le 1'
+	@$(STAGE) dicla-report sh -c '$(ROW) --name narrow --out $(ROWS)/narrow.gds --cells $(ROW_CELLS) && \
+	$(DICLA) report --template $(TEMPLATE) --tech $(TECH) --row $(ROWS)/narrow.gds --gds build/gds/*.gds --lef build/lef/*.lef --signoff build/signoff/dicla/report.json --json $(REPORT)/dicla.json --text $(REPORT)/dicla.txt --misses 20; test $$? -le 1'
 
 # The report on the kit's own cells is printed, never gating, but a report
 # that cannot be made fails. signoff's lef check fails on the seven
@@ -84,7 +100,7 @@ report-hd:
 	@mkdir -p $(REPORT)
 	@$(STAGE) hd-split $(PYTHON_EXE) scripts/hd-split build/hd
 	@$(STAGE) signoff-hd-lef sh -c 'signoff run signoff/hd.toml --only lef > $(REPORT)/hd-signoff.txt 2>&1; tail -n 1 $(REPORT)/hd-signoff.txt'
-	@$(STAGE) dicla-report-hd sh -c '$(DICLA) report --template templates/sky130_fd_sc_hd.toml --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef --signoff build/signoff/hd/report.json --signoff-check lef --json $(REPORT)/hd.json --text $(REPORT)/hd.txt --misses 0; test $$? -le 1'
+	@$(STAGE) dicla-report-hd sh -c '$(DICLA) report --template templates/sky130_fd_sc_hd.toml --tech $(TECH) --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef --signoff build/signoff/hd/report.json --signoff-check lef --json $(REPORT)/hd.json --text $(REPORT)/hd.txt --misses 0; test $$? -le 1'
 
 pending:
 	@echo "== signoff/pending"

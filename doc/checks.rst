@@ -16,8 +16,8 @@ summary of passes and failures per check. It exits 0 when every check
 passes, 1 when one fails, and 2 when a template, GDS or LEF cannot be read, in
 which case it names the file and the line, macro or cell where reading
 stopped. ``--json FILE`` writes the same report as JSON, ``--cell NAME``
-checks only the named cells, and ``abutment`` or ``grid`` before the options
-runs one check alone. ``make check`` runs it on ``build/`` as built, and CI
+checks only the named cells, and ``abutment``, ``grid`` or ``wells`` before
+the options runs one check alone. ``make check`` runs it on ``build/`` as built, and CI
 stops on a failure.
 
 GDS files are flattened (references with 90 degree turns and reflections,
@@ -84,10 +84,79 @@ value off it is listed as written in the file (``pin A li1 2.4475 is off the
 The GDS grid and the width in whole sites are judged by signoff (its drc and
 lef checks), so the kit does not repeat them.
 
+Wells
+-----
+
+A QuadRail cell has two n-wells at different potentials, and a lone cell's
+DRC and LVS cannot tell whether each will be tapped to the right supply in a
+row. The wells check reads the n-well shapes of a cell as joined regions and
+holds each to the template.
+
+* Every region lies within one of the template's wells (buffer 1.225 to
+  2.43 um, logic 3.70 to 5.63 um) and carries its net, through a label on
+  64/5 or through a tap tied to the well's supply. A label of another net
+  fails.
+* Every tap (65/44) is traced through licon, li1 and mcon to met1. It must
+  reach exactly one net, from the labels on li1 and met1 and from the rails
+  and straps on the template's lines, and that net must be the supply of the
+  well it sits in, or the substrate's. A tap that reaches nothing, the wrong
+  net or two nets fails.
+* The substrate carries its net through a label on 64/59 outside the n-wells
+  or through a tied p-tap.
+* The template's tap cell (tap_1) ties the buffer well to Vd2, the logic well
+  to Vd1 and the substrate to Vs1.
+
+The template's wells are checked once against nwell.2a, which is read from
+Magic's sky130A tech file (``--tech``, by default under ``$PDK_ROOT``) and
+never typed into the kit. Wells of different nets must be at least nwell.2a
+apart, both in one row and against the flipped rows above and below, and two
+wells of one net must either merge or keep the same distance. For qr16 the
+least spacing is the 1.27 um gap between the buffer and logic wells, exactly
+the rule. A tech file without the rule stops the check with exit 2.
+
+Rows
+~~~~
+
+``dicla row`` places rows of cells from a list, abutted from x = 0, with every
+other row mirrored about x as a block places them, and writes them as a GDS
+whose top cell references the cells::
+
+   target/release/dicla row --gds build/gds/*.gds --lef build/lef/*.lef \
+       --cells fa_qr_1 lsr_1 fa_2 --rows 2 --out build/rows/narrow.gds
+
+A tap_1 starts each row. Another goes in front of any cell that would leave
+the next tap more than the pitch (14 um) from the last, and one ends the row
+when its last tap is more than 7 um from the end. ``dicla check wells --row
+FILE`` then checks every row of the file. In each row and for each well and
+the substrate, consecutive taps may be at most 14 um apart, centre to centre,
+and the row's ends at most 7 um from the nearest tap. Every n-well region of
+the whole file must lie in wells of one net and hold a tap of that net, so a
+row broken by a gap leaves an untapped piece that fails. A miss names the row,
+the well and the gap::
+
+   buffer well: taps 14.005 um apart (x 0.69 to 14.695), over the template's pitch of 14 um
+
+A passing row reports its widest gap and its furthest end. This measure is
+what catches a removed tap: with taps 14 um apart every device is still within
+the kit's 15 um latch-up distance after one is removed, and DRC and LVS pass.
+
+``make check`` builds two rows of fa_qr_1, lsr_1 and fa_2 and gates on them.
+Their widest gap is 10.58 um, which is the LEF widths of tap_1, lsr_1 and fa_2
+added by hand (0.46 + 1.84 + 8.28 um). A KLayout script run once on
+``build/rows/narrow.gds`` (merging 64/20 and taking the centres of 65/44 in
+the lower buffer well) read the same: three n-well regions (the two buffer
+wells and the logic well the flipped rows share), buffer taps at x = 0.23,
+10.81, 21.39, 30.13 and 38.87 um, and ends 0.23 um from a tap. The script is
+not kept. nwell.2a also reads 1.27 um in KLayout's sky130A_mr.drc deck.
+cmp42_qr_1 is 27.6 um wide, wider than the pitch, so the taps on either side
+of it stand 28.06 um apart. ``make check`` builds two such rows as well and
+prints their failure as a listed miss, which stays in ``signoff/pending``
+until cmp42_qr_1 carries taps of its own.
+
 The report
 ----------
 
-``dicla report`` runs both checks and adds signoff's lef and rebuilt items
+``dicla report`` runs the three checks, on the cells and on the given rows, and adds signoff's lef and rebuilt items
 from ``build/signoff/dicla/report.json``. LEF against GDS (size, pins on their
 nets' metal, all metal under a PIN or OBS) is signoff's lef check, and the
 report marks those rows ``signoff``. A cell with no item in that report fails,
@@ -98,9 +167,13 @@ command. ``make test`` prints it after signoff, with the JSON in
 Faults
 ------
 
-Both faults are planted by ``tests/faults/move_pin.py`` in a copy's built GDS
-and LEF, which it changes together so that signoff's lef check still passes.
-The template is never changed for one cell (design review R9).
+The strap and pin faults are planted by ``tests/faults/move_pin.py`` in a
+copy's built GDS and LEF, which it changes together so that signoff's lef
+check still passes. The template is never changed for one cell (design review
+R9). ``tests/faults/merge_wells.py`` draws n-well across the gap between
+fa_qr_1's two wells in a copy's built GDS. signoff takes one catcher for each
+fault, so the merged wells are planted twice, once for signoff's lvs and once
+for ``make check``.
 
 =================  ==================================  ======================
 Fault              Planted                             Caught by
@@ -109,7 +182,15 @@ strap_moved        fa_qr_1's Vd2 strap, met1 and pin,  ``make check``:
                    0.34 um up to track 4               met1 at both sides
 pin_off_track      fa_qr_1's pin A, 0.005 um right     ``make check``: pin A
                                                        off its track
+well_merged        fa_qr_1's n-well, from 2.43 to      signoff lvs: Vd1 and
+                   3.70 um over the whole width        Vd2 shorted
+well_merged_wells  the same                            ``make check``: an
+                                                       n-well in no template
+                                                       well
 =================  ==================================  ======================
+
+A tap removed from a row is a test case of ``cargo test`` until the routed
+block exists, and the block's fault stays in ``signoff/pending``.
 
 The kit's own cells
 -------------------
@@ -119,13 +200,17 @@ The kit's own cells
 outline layer is areaid.sc (81/4), which every cell draws, because prBoundary
 is missing on the tap and fill cells and is one row tall on the double-height
 lsbuf cells. The met1 landing tracks are 1 to 6: a via1 landing on track 1 or
-6 keeps exactly 0.14 um from a rail. ``make report-hd`` runs both checks on
+6 keeps exactly 0.14 um from a rail. The body nets VPB and VNB have pins of
+their own, and the tap cells tie them to VPWR and VGND, which the template
+gives as the wells' ``tie`` nets. ``make report-hd`` runs the three checks on
 every macro of the kit's LEF, beside signoff's lef check on the same cells
 (``signoff/hd.toml``, on the kit's GDS split into one file per cell by
 ``scripts/hd-split``). CI prints the report and does not gate on it, but fails
 when it cannot be made.
 
-The report on the kit's 437 cells, from ``make report-hd`` at commit f9767e2:
+The report on the kit's 437 cells, from ``make report-hd`` at commit f9767e2
+for abutment, grid and lef, and on the tree of the commit that adds the wells
+check (2026-12-20) for wells:
 
 ========  ====  ====  ================================================
 Check     Pass  Fail  Why cells fail
@@ -143,6 +228,11 @@ grid      19    418   1,647 signal pins in 414 cells have no li1
                       the grid
 lef       430   7     signoff: the double-height lsbuf cells, whose
                       prBoundary is one row tall
+wells     430   7     the seven double-height lpflow_lsbuf isowell
+                      cells, whose n-wells run from 1.305 to 4.135 um,
+                      across the row boundary, so they lie in no well of
+                      a one-row template; the five tap cells tie the
+                      well and the substrate, and the others label them
 ========  ====  ====  ================================================
 
 The kit's cells are drawn for a router that reaches pins anywhere on li1, so a

@@ -11,9 +11,10 @@ places the Vs2 and Vd2 straps on tracks 1 and 3, each 0.26 um wide, and takes
 landings on tracks 5 to 14 only. The LEF round trip of R13 has its test. The
 rails bench (``benches/rails/``, ``doc/inner_rails.rst``) covers R5, R14, R16
 and R19. The levels bench (``benches/levels/``) covers R6, R7 and R18. The
-fault cmp42_x4_cin covers R8 and the fault strap_moved covers R9. R7's rows
-fail under mismatch and are listed in ``signoff/pending``. The other covering
-tests are still open, as the last column says.
+fault cmp42_x4_cin covers R8 and the fault strap_moved covers R9. The wells
+check covers R3 and R4 in part, on generated rows until the block exists.
+R7's rows fail under mismatch and are listed in ``signoff/pending``. The other
+covering tests are still open, as the last column says.
 
 First review
 ------------
@@ -62,8 +63,11 @@ First review
        each row end, and the wells check measures consecutive taps per row and
        band. One fault deletes a tap_1 inside a block row, and another removes
        the Vd2 n-tap from tap_1 itself.
-     - Open: unit cases at 14.000 um (pass) and 14.005 um (fail), and both
-       fault entries.
+     - In part: ``crates/dicla-check/tests/wells.rs`` (``cargo test``) has
+       taps 14.000 um apart (pass) and 14.005 um (fail), row ends 7.000 and
+       7.005 um from a tap, and a tap_1 removed from a row that ``dicla row``
+       planned, which fails on its tap gap. Open: both fault entries, which
+       need the routed block (``signoff/pending``).
    * - R4. Checkerboard taps miss the buffer well
      - ``tapcell -distance 14`` puts taps 27.6 um apart within a row and
        counts on wells merging across rows. Our buffer well is 2.45 um from
@@ -71,8 +75,9 @@ First review
        distance in a block that passes everything else.
      - medium
      - Every row is tapped on its own at 13.8 um (``tapcell -distance 7``).
-     - Open: the tap-gap check of R3 on the clean block, and routed DRC in
-       signoff.
+     - In part: ``dicla row`` taps each row on its own, and ``make check``
+       holds two such rows (one flipped) to the tap-gap check of R3. Open:
+       the same check on the clean block, and routed DRC in signoff.
    * - R5. Fixed rail offsets fail at slow and skewed corners
      - With Vd2 = vdd - 0.72 V and Vs2 = 0.60 V, the hvt PMOS has an
        Ioff/Ion of 1:15 and a high noise margin of 50 mV at ss, 1.6 V,
@@ -328,3 +333,32 @@ were then built to cover them.
      - The characteriser copies the ports' spelling from the schematic into
        every pg_pin, voltage_map and related pin.
      - Open: the characteriser and its read-back test.
+
+Found by the checks
+-------------------
+
+These faults of the plan were found by running the kit's checks on the built
+cells, not by a review. Each stays open until its fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1. cmp42_qr_1 is wider than the tap pitch
+     - cmp42_qr_1 is 27.6 um (60 sites) wide and holds no tap, so in any row
+       the taps on either side of it stand 28.06 um apart, twice the
+       template's 14 um. Its middle devices are about 13.8 um from a tap,
+       inside the kit's 15 um latch-up distance but outside the margin the
+       pitch keeps, and the plan's block uses it.
+     - medium
+     - None yet. The cell needs a tap column of its own, which the stick
+       compiler cannot draw today, or a split into two cells. The pitch is
+       not widened.
+     - ``make check`` builds two rows holding cmp42_qr_1 and prints their
+       failure as a listed miss (``project:cell:cmp42_tap_pitch`` in
+       ``signoff/pending``).

@@ -194,7 +194,12 @@ second profile. The buffer well belongs to one row, so every row is tapped on
 its own rather than in the kit's checkerboard. Taps stand at most 14 um apart
 along a row and at most 7 um from each row end, which keeps every device well
 inside the 15 um latch-up reach of Magic's LU.2 and LU.3 rules. The template
-holds both distances under ``[taps]`` for the wells check (not written yet).
+holds both distances under ``[taps]``, with ``cell = "tap_1"``, and the wells
+check measures them on placed rows (``doc/checks.rst``). A well or the
+substrate may name a ``tie`` net when its taps reach a supply other than its
+own body net, as in the kit's hd cells (VPB tied to VPWR); in qr16 each body
+is its own supply. nwell.2a is not a template rule, because the wells check
+reads it from the sky130A tech file.
 
 Rule values
 -----------

@@ -2,7 +2,7 @@ use std::fmt;
 use std::path::{Path, PathBuf};
 
 use dicla_geom::GeomError;
-use dicla_tech::TemplateError;
+use dicla_tech::{TechError, TemplateError};
 
 /// An input that cannot be read, with its file and the place in it.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -33,6 +33,16 @@ pub fn fail(file: &Path, place: Option<String>, message: impl Into<String>) -> C
 
 impl From<TemplateError> for CheckError {
     fn from(error: TemplateError) -> CheckError {
+        CheckError {
+            place: error.line.map(|line| format!("line {line}")),
+            file: error.file,
+            message: error.message,
+        }
+    }
+}
+
+impl From<TechError> for CheckError {
+    fn from(error: TechError) -> CheckError {
         CheckError {
             place: error.line.map(|line| format!("line {line}")),
             file: error.file,

@@ -17,6 +17,8 @@ pub struct CellGds {
     /// None when no outline layer of the template is drawn
     pub outline: Option<Rect>,
     pub layers: BTreeMap<Layer, Vec<Rect>>,
+    /// Texts on the label purposes, with their points
+    pub labels: Vec<(Layer, String, i64, i64)>,
 }
 
 impl CellGds {
@@ -119,7 +121,7 @@ impl Library {
     }
 }
 
-fn cell_gds(file: &Path, flat: &FlatCell, outline_layers: &[(i16, i16)]) -> CellGds {
+pub(crate) fn cell_gds(file: &Path, flat: &FlatCell, outline_layers: &[(i16, i16)]) -> CellGds {
     let outline = outline_layers.iter().find_map(|layer| {
         let rects = flat.rects(*layer);
         rects.iter().copied().reduce(|a, b| a.union(&b))
@@ -130,10 +132,18 @@ fn cell_gds(file: &Path, flat: &FlatCell, outline_layers: &[(i16, i16)]) -> Cell
             layers.entry(layer).or_default().extend(rects.iter().copied());
         }
     }
+    let labels = flat
+        .labels
+        .iter()
+        .filter_map(|((number, datatype), text, x, y)| {
+            Layer::from_gds(*number, *datatype).map(|layer| (layer, text.clone(), *x, *y))
+        })
+        .collect();
     CellGds {
         file: file.to_path_buf(),
         outline,
         layers,
+        labels,
     }
 }
 

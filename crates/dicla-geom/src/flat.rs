@@ -235,9 +235,9 @@ pub fn path_rects(
 
 /// Reflection about x, then a rotation by a multiple of 90 degrees, then a shift.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
-struct Transform {
-    reflect: bool,
-    quarter_turns: u8,
+pub(crate) struct Transform {
+    pub(crate) reflect: bool,
+    pub(crate) quarter_turns: u8,
     dx: i64,
     dy: i64,
 }
@@ -250,7 +250,7 @@ impl Transform {
         dy: 0,
     };
 
-    fn from_strans(strans: Option<&GdsStrans>, dx: i64, dy: i64) -> Result<Transform, String> {
+    pub(crate) fn from_strans(strans: Option<&GdsStrans>, dx: i64, dy: i64) -> Result<Transform, String> {
         let Some(strans) = strans else {
             return Ok(Transform { dx, dy, ..Transform::IDENTITY });
         };

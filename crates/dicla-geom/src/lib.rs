@@ -4,6 +4,7 @@ pub mod flat;
 pub mod gds;
 pub mod layer;
 pub mod lef;
+pub mod place;
 pub mod rect;
 
 use std::fmt;

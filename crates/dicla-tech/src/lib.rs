@@ -1,6 +1,8 @@
-//! The row template that the stick compiler and the checks both read.
+//! The row template and the PDK design rules that the stick compiler and the checks read.
 
 mod raw;
+mod techfile;
 mod template;
 
+pub use techfile::*;
 pub use template::*;

@@ -86,6 +86,8 @@ pub struct RawStrap {
 #[serde(deny_unknown_fields)]
 pub struct RawSubstrate {
     pub net: Spanned<String>,
+    #[serde(default)]
+    pub tie: Option<Spanned<String>>,
 }
 
 #[derive(Deserialize)]
@@ -93,6 +95,8 @@ pub struct RawSubstrate {
 pub struct RawWell {
     pub name: Spanned<String>,
     pub net: Spanned<String>,
+    #[serde(default)]
+    pub tie: Option<Spanned<String>>,
     pub y: Span2,
 }
 
@@ -139,4 +143,6 @@ pub struct RawPin {
 pub struct RawTaps {
     pub pitch: Um,
     pub end: Um,
+    #[serde(default)]
+    pub cell: Option<Spanned<String>>,
 }

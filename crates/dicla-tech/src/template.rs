@@ -58,6 +58,8 @@ pub struct Rail {
 pub struct Well {
     pub name: String,
     pub net: String,
+    /// The supply its taps reach, which is the well's own net unless the template names another
+    pub tie: String,
     pub y0: i64,
     pub y1: i64,
 }
@@ -106,6 +108,7 @@ pub struct Template {
     pub landing: (usize, usize),
     pub rails: Vec<Rail>,
     pub substrate_net: String,
+    pub substrate_tie: String,
     pub wells: Vec<Well>,
     pub bands: Vec<Band>,
     pub overhang: i64,
@@ -116,6 +119,8 @@ pub struct Template {
     pub pin_tracks: usize,
     pub tap_pitch: i64,
     pub tap_end: i64,
+    /// The cell that ties every well and the substrate, where the template names one
+    pub tap_cell: Option<String>,
     pub rules: BTreeMap<String, i64>,
 }
 
@@ -156,7 +161,6 @@ pub const RULE_NAMES: &[&str] = &[
     "met1_via_enclosure_end",
     "nwell_pdiff_enclosure",
     "nwell_ndiff_space",
-    "nwell_space",
     "implant_diff_enclosure",
     "implant_width",
     "implant_space",
@@ -403,9 +407,11 @@ impl Reader<'_> {
         let mut wells = Vec::new();
         for well in &raw.well {
             let (y0, y1) = self.interval(&well.y, grid, "well")?;
+            let net = well.net.get_ref().clone();
             wells.push(Well {
                 name: well.name.get_ref().clone(),
-                net: well.net.get_ref().clone(),
+                tie: well.tie.as_ref().map_or_else(|| net.clone(), |t| t.get_ref().clone()),
+                net,
                 y0,
                 y1,
             });
@@ -496,6 +502,13 @@ impl Reader<'_> {
             landing: (first, last),
             rails,
             substrate_net: raw.substrate.net.get_ref().clone(),
+            substrate_tie: raw
+                .substrate
+                .tie
+                .as_ref()
+                .unwrap_or(&raw.substrate.net)
+                .get_ref()
+                .clone(),
             wells,
             bands,
             overhang,
@@ -506,6 +519,7 @@ impl Reader<'_> {
             pin_tracks: *raw.pin.tracks.get_ref(),
             tap_pitch,
             tap_end,
+            tap_cell: raw.taps.cell.as_ref().map(|c| c.get_ref().clone()),
             rules,
         })
     }

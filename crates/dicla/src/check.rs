@@ -1,6 +1,6 @@
 use clap::{Args, ValueEnum};
-use dicla_check::{abutment, grid, signoff, CheckError, Library, Outcome, Report};
-use dicla_tech::Template;
+use dicla_check::{abutment, grid, rows, signoff, wells, CheckError, Library, Outcome, Report};
+use dicla_tech::{sky130a_tech_path, Template, TechFile};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
@@ -9,6 +9,7 @@ use std::time::Instant;
 pub enum Kind {
     Abutment,
     Grid,
+    Wells,
 }
 
 #[derive(Args)]
@@ -24,6 +25,12 @@ pub struct Inputs {
     /// check only these cells
     #[arg(long = "cell")]
     cells: Vec<String>,
+    /// Magic tech file that nwell.2a is read from (default: sky130A's under $PDK_ROOT)
+    #[arg(long)]
+    tech: Option<PathBuf>,
+    /// placed rows (GDS, as `dicla row` writes them) for the wells check
+    #[arg(long = "row")]
+    rows: Vec<PathBuf>,
     /// write the report as JSON here too
     #[arg(long)]
     json: Option<PathBuf>,
@@ -56,7 +63,7 @@ pub struct ReportArgs {
     text: Option<PathBuf>,
 }
 
-const ALL: [Kind; 2] = [Kind::Abutment, Kind::Grid];
+const ALL: [Kind; 3] = [Kind::Abutment, Kind::Grid, Kind::Wells];
 
 /// Failures exit 1; an input that cannot be read exits 2, so that a script can tell the two apart.
 pub fn check(args: &CheckArgs) -> ExitCode {
@@ -84,13 +91,25 @@ fn build(
     if kinds.contains(&Kind::Abutment) {
         outcomes.push(abutment::check_template(&template));
     }
+    if kinds.contains(&Kind::Wells) {
+        let tech_path = inputs.tech.clone().unwrap_or_else(sky130a_tech_path);
+        let nwell_space = TechFile::load(&tech_path)?.spacing("nwell.2a")?;
+        outcomes.push(wells::check_template(&template, nwell_space));
+    } else if !inputs.rows.is_empty() {
+        return Err(dicla_check::error::fail(&inputs.rows[0], None, "rows are held to the wells check only"));
+    }
     for cell in &library.cells {
         for kind in kinds {
             outcomes.push(match kind {
                 Kind::Abutment => abutment::check_cell(&template, &cell.name, cell.gds.as_ref()),
                 Kind::Grid => grid::check_cell(&template, &cell.name, &cell.lef),
+                Kind::Wells => wells::check_cell(&template, &cell.name, cell.gds.as_ref(), cell.lef.width),
             });
         }
+    }
+    let mut placed = Vec::new();
+    for file in &inputs.rows {
+        placed.extend(rows::check_rows(&template, file, None)?);
     }
 
     let mut notes = Vec::new();
@@ -106,6 +125,7 @@ fn build(
         (position.map_or(0, |p| p + 1), outcome.by != "dicla")
     };
     outcomes.sort_by_key(order);
+    outcomes.extend(placed);
     notes.push(format!(
         "{} cells read and checked in {:.2} s",
         library.cells.len(),

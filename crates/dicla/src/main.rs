@@ -10,6 +10,7 @@ mod check;
 mod corners;
 mod levels;
 mod rails;
+mod row;
 mod sizing;
 
 #[derive(Parser)]
@@ -40,8 +41,10 @@ enum Command {
     Levels(levels::LevelsArgs),
     /// Tabulate a sizing sweep beside the kit's adder and pick its point
     Sizing(sizing::SizingArgs),
-    /// Hold cells to their template: abutment profiles, pins on tracks, LEF on the grid
+    /// Hold cells to their template: abutment profiles, pins on tracks, LEF on the grid, wells and taps
     Check(check::CheckArgs),
+    /// Place abutted rows of cells with the template's taps, as GDS for the wells check
+    Row(row::RowArgs),
     /// The library's report: every check of every cell, with signoff's lef and rebuilt items
     Report(check::ReportArgs),
 }
@@ -119,6 +122,7 @@ fn main() -> ExitCode {
         Command::Rails(args) => rails::run(args),
         Command::Sizing(args) => sizing::run(args),
         Command::Levels(args) => levels::run(args),
+        Command::Row(args) => row::run(args),
         Command::Check(args) => return check::check(args),
         Command::Report(args) => return check::report(args),
     };

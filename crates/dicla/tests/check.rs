@@ -207,3 +207,91 @@ fn report_without_lef_section_exits_2() {
     assert_exit_2(&run, &report);
     assert!(run.err.contains("checks.lef"), "{}", run.err);
 }
+
+// wells and rows
+
+fn tech_case(name: &str) -> PathBuf {
+    root().join("tests/cases/tech").join(name)
+}
+
+#[test]
+fn wells_on_clean_cells_exit_0() {
+    let (_, gds, lef) = library("cli-wells");
+    let mut args = check_args(&gds[..1], &lef[..1]);
+    args.insert(1, "wells".to_string());
+    extend(&mut args, &["--tech", &text(&tech_case("nwell.tech"))]);
+    let run = dicla(&args);
+    assert_eq!(run.code, 0, "{}{}", run.out, run.err);
+    assert_eq!(tally(&run.out, "wells"), Some((2, 0)), "{}", run.out);
+}
+
+#[test]
+fn tech_file_without_nwell_2a_exits_2() {
+    let (_, gds, lef) = library("cli-no-rule");
+    let tech = tech_case("no_rule.tech");
+    let mut args = check_args(&gds[..1], &lef[..1]);
+    args.insert(1, "wells".to_string());
+    extend(&mut args, &["--tech", &text(&tech)]);
+    let run = dicla(&args);
+    assert_exit_2(&run, &tech);
+    assert!(run.err.contains("nwell.2a"), "{}", run.err);
+}
+
+#[test]
+fn missing_tech_file_exits_2() {
+    let (folder, gds, lef) = library("cli-no-tech");
+    let tech = folder.join("none.tech");
+    let mut args = check_args(&gds[..1], &lef[..1]);
+    args.insert(1, "wells".to_string());
+    extend(&mut args, &["--tech", &text(&tech)]);
+    assert_exit_2(&dicla(&args), &tech);
+}
+
+/// Writes the tap cell and a clean core cell, places `rows` rows of `cells`
+/// with `dicla row`, and checks them.
+fn rows_run(test: &str, cells: &[&str], rows: &str) -> Run {
+    let template = qr16();
+    let folder = scratch(test);
+    let mut gds = Vec::new();
+    let mut lef = Vec::new();
+    for layout in [tap_cell(&template), clean(&template, "core_qr_1")] {
+        let (g, l) = write(&folder, &layout);
+        gds.push(g);
+        lef.push(l);
+    }
+    let row = folder.join("rows.gds");
+    let mut args = vec!["row".to_string(), "--template".to_string(), text(&qr16_path()), "--gds".to_string()];
+    args.extend(gds.iter().map(|p| text(p)));
+    args.push("--lef".to_string());
+    args.extend(lef.iter().map(|p| text(p)));
+    extend(&mut args, &["--rows", rows, "--out", &text(&row), "--cells"]);
+    extend(&mut args, cells);
+    let placed = dicla(&args);
+    assert_eq!(placed.code, 0, "{}{}", placed.out, placed.err);
+
+    let mut args = check_args(&gds, &lef);
+    args.insert(1, "wells".to_string());
+    extend(&mut args, &["--tech", &text(&tech_case("nwell.tech")), "--row", &text(&row)]);
+    dicla(&args)
+}
+
+#[test]
+fn placed_rows_pass_the_wells_check() {
+    let run = rows_run("cli-rows", &["core_qr_1"; 40], "3");
+    assert_eq!(run.code, 0, "{}{}", run.out, run.err);
+    // two cells and the template, then three rows
+    assert_eq!(tally(&run.out, "wells"), Some((6, 0)), "{}", run.out);
+    assert!(run.out.lines().any(|l| l.starts_with("row row 2") && l.contains("PASS")), "{}", run.out);
+}
+
+#[test]
+fn row_of_an_unknown_cell_fails() {
+    let template = qr16();
+    let folder = scratch("cli-row-unknown");
+    let (gds, lef) = write(&folder, &tap_cell(&template));
+    let mut args = vec!["row".to_string(), "--gds".to_string(), text(&gds), "--lef".to_string(), text(&lef)];
+    extend(&mut args, &["--template", &text(&qr16_path()), "--out", &text(&folder.join("r.gds")), "--cells", "ghost_1"]);
+    let run = dicla(&args);
+    assert_eq!(run.code, 1, "{}{}", run.out, run.err);
+    assert!(run.err.contains("ghost_1"), "{}", run.err);
+}

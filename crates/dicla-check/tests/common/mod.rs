@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use dicla_check::{abutment, grid, Library, Outcome, Status};
 use dicla_geom::gds::write_gds;
 use dicla_geom::lef::write_cell_lef;
-use dicla_geom::{Direction, Layer, Layout, Pin, PinUse, Rect, Shape};
+use dicla_geom::{Direction, Label, Layer, Layout, Pin, PinUse, Rect, Shape};
 use dicla_tech::{Profile, Template};
 
 pub fn root() -> PathBuf {
@@ -113,13 +113,23 @@ pub fn cell(template: &Template, name: &str, sites: i64, profile: &Profile) -> L
         },
     );
 
+    // body labels: each well's net inside it, the substrate's between them
+    let x = template.column_x(0);
+    let mut labels: Vec<Label> = template
+        .wells
+        .iter()
+        .map(|well| Label { layer: Layer::NwellLabel, text: well.net.clone(), x, y: (well.y0 + well.y1) / 2 })
+        .collect();
+    let gap = template.wells.windows(2).next().map_or(0, |pair| (pair[0].y1 + pair[1].y0) / 2);
+    labels.push(Label { layer: Layer::SubstrateLabel, text: template.substrate_net.clone(), x, y: gap });
+
     Layout {
         name: name.to_string(),
         width,
         height,
         site: template.site_name.clone(),
         shapes,
-        labels: Vec::new(),
+        labels,
         pins,
         obstructions: Vec::new(),
     }
@@ -208,4 +218,31 @@ pub fn assert_miss(outcome: &Outcome, cell: &str, words: &[&str]) {
 /// No miss of the outcome holds `words`.
 pub fn assert_no_miss(outcome: &Outcome, words: &str) {
     assert!(!outcome.misses.iter().any(|miss| miss.contains(words)), "{outcome:#?}");
+}
+
+// the tap stacks sit on column 1, clear of pin A on column 0
+pub const TAP_X: i64 = 690;
+pub const BUFFER_TAP: (i64, i64) = (1570, 2250);
+pub const LOGIC_TAP: (i64, i64) = (3880, 5125);
+pub const SUBSTRATE_TAP: (i64, i64) = (315, 775);
+
+/// A tap at `x` spanning `tap`, tied by licon, li1 and mcon to the supply
+/// line centred at `to`.
+pub fn tie(layout: &mut Layout, x: i64, tap: (i64, i64), to: i64) {
+    let half = 85;
+    let middle = (tap.0 + tap.1) / 2;
+    add(layout, Layer::Tap, Rect::new(x - half, tap.0, x + half, tap.1));
+    add(layout, Layer::Licon, Rect::centred(x, middle, 170, 170));
+    add(layout, Layer::Li1, Rect::new(x - half, middle.min(to) - half, x + half, middle.max(to) + half));
+    add(layout, Layer::Mcon, Rect::centred(x, to, 170, 170));
+}
+
+/// Two sites of the tap profile with a tap in each well and the substrate.
+pub fn tap_cell(template: &Template) -> Layout {
+    let mut layout = cell(template, "tap_1", 2, &template.tap);
+    let vd2 = template.track_y(3);
+    tie(&mut layout, TAP_X, BUFFER_TAP, vd2);
+    tie(&mut layout, TAP_X, LOGIC_TAP, template.height);
+    tie(&mut layout, TAP_X, SUBSTRATE_TAP, 0);
+    layout
 }
