@@ -151,7 +151,8 @@ not kept. nwell.2a also reads 1.27 um in KLayout's sky130A_mr.drc deck.
 cmp42_qr_1 is 27.6 um wide, wider than the pitch, so the taps on either side
 of it stand 28.06 um apart. ``make check`` builds two such rows as well and
 prints their failure as a listed miss, which stays in ``signoff/pending``
-until cmp42_qr_1 carries taps of its own.
+(design review W1). Taps come in separate cells, and between two taps 14 um
+apart a cell fits only if it is at most 29 sites wide.
 
 The report
 ----------

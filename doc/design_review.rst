@@ -356,9 +356,11 @@ cells, not by a review. Each stays open until its fix is built.
        inside the kit's 15 um latch-up distance but outside the margin the
        pitch keeps, and the plan's block uses it.
      - medium
-     - None yet. The cell needs a tap column of its own, which the stick
-       compiler cannot draw today, or a split into two cells. The pitch is
-       not widened.
+     - None yet. Taps come in separate tap cells, so cmp42_qr_1 cannot
+       carry its own, and between two taps 14 um apart a cell can be at most
+       29 sites (13.34 um) wide. A layout of that width, or another way of
+       tapping wide cells, is a change to the plan, and the pitch is not
+       widened in the meantime.
      - ``make check`` builds two rows holding cmp42_qr_1 and prints their
        failure as a listed miss (``project:cell:cmp42_tap_pitch`` in
        ``signoff/pending``).
