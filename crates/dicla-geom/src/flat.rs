@@ -6,8 +6,9 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
+use gds21::{GdsElement, GdsPoint, GdsStrans, GdsStruct};
 
+use crate::gds::open_library;
 use crate::{GeomError, Rect};
 
 /// GDS layer and datatype.
@@ -33,13 +34,7 @@ impl FlatCell {
 pub fn read_library(path: &Path) -> Result<Vec<FlatCell>, GeomError> {
     let fail = |message: String| GeomError::new(path, message);
 
-    let bytes = std::fs::read(path).map_err(|error| fail(format!("cannot read: {error}")))?;
-    let library =
-        GdsLibrary::from_bytes(&bytes).map_err(|error| fail(format!("not a GDS file: {error}")))?;
-    let db_unit = library.units.db_unit();
-    if (db_unit - 1e-9).abs() > 1e-15 {
-        return Err(fail(format!("database unit is {db_unit} m, expected 1 nm")));
-    }
+    let library = open_library(path)?;
 
     let by_name: BTreeMap<&str, &GdsStruct> =
         library.structs.iter().map(|cell| (cell.name.as_str(), cell)).collect();

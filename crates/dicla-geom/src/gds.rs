@@ -5,9 +5,9 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextEle
 use crate::{GeomError, Label, Layer, Layout, Rect, Shape};
 
 /// Every date record gets 1970-01-01 00:00:00, so that two writes of one layout are identical.
-const STAMP: [i16; 6] = [70, 1, 1, 0, 0, 0];
+pub(crate) const STAMP: [i16; 6] = [70, 1, 1, 0, 0, 0];
 
-const DATABASE_UNIT: f64 = 1e-9;
+pub(crate) const DATABASE_UNIT: f64 = 1e-9;
 
 /// Writes the layout as one cell of a library named "dicla": the outline
 /// first, then the shapes and labels in the caller's order.
@@ -90,16 +90,7 @@ pub fn read_gds_cell(path: &Path, cell: &str) -> Result<Layout, GeomError> {
 /// boundary that is not a rectangle, a path, box or cell reference.
 fn read(path: &Path, name: Option<&str>) -> Result<Layout, GeomError> {
     let fail = |message: String| GeomError::new(path, message);
-
-    let bytes = std::fs::read(path).map_err(|error| fail(format!("cannot read: {error}")))?;
-    let library =
-        GdsLibrary::from_bytes(&bytes).map_err(|error| fail(format!("not a GDS file: {error}")))?;
-    if (library.units.db_unit() - DATABASE_UNIT).abs() > 1e-15 {
-        return Err(fail(format!(
-            "database unit is {} m, expected 1 nm",
-            library.units.db_unit()
-        )));
-    }
+    let library = open_library(path)?;
     let cell = pick_cell(&library, name).map_err(fail)?;
 
     let mut layout = Layout {
@@ -149,7 +140,22 @@ fn read(path: &Path, name: Option<&str>) -> Result<Layout, GeomError> {
     Ok(layout)
 }
 
-fn pick_cell<'a>(library: &'a GdsLibrary, name: Option<&str>) -> Result<&'a GdsStruct, String> {
+/// A GDS file in the kit's database unit of 1 nm.
+pub(crate) fn open_library(path: &Path) -> Result<GdsLibrary, GeomError> {
+    let fail = |message: String| GeomError::new(path, message);
+
+    let bytes = std::fs::read(path).map_err(|error| fail(format!("cannot read: {error}")))?;
+    let library =
+        GdsLibrary::from_bytes(&bytes).map_err(|error| fail(format!("not a GDS file: {error}")))?;
+    let db_unit = library.units.db_unit();
+    if (db_unit - DATABASE_UNIT).abs() > 1e-15 {
+        return Err(fail(format!("database unit is {db_unit} m, expected 1 nm")));
+    }
+    Ok(library)
+}
+
+/// The named cell, or the only one that no other cell references.
+pub(crate) fn pick_cell<'a>(library: &'a GdsLibrary, name: Option<&str>) -> Result<&'a GdsStruct, String> {
     if let Some(name) = name {
         return library
             .structs

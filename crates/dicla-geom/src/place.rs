@@ -8,11 +8,9 @@ use std::path::{Path, PathBuf};
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsUnits};
 
 use crate::flat::Transform;
+use crate::gds::{open_library, pick_cell, DATABASE_UNIT, STAMP};
 use crate::GeomError;
 
-// Same stamp and units as gds.rs, so that two writes of one row are identical
-const STAMP: [i16; 6] = [70, 1, 1, 0, 0, 0];
-const DATABASE_UNIT: f64 = 1e-9;
 
 /// One cell in a row, in nanometres. (x, y) is where the cell's own origin
 /// lands after the orientation is applied, as for a GDS reference.
@@ -84,8 +82,8 @@ pub fn read_placements(
 ) -> Result<(String, Vec<Placement>), GeomError> {
     let fail = |message: String| GeomError::new(path, message);
 
-    let library = open(path)?;
-    let cell = top_cell(&library, top).map_err(fail)?;
+    let library = open_library(path)?;
+    let cell = pick_cell(&library, top).map_err(fail)?;
     let in_cell = |message: String| fail(format!("cell {}: {message}", cell.name));
 
     let mut placements = Vec::new();
@@ -163,7 +161,7 @@ pub fn write_placed(
 
     let libraries = sources
         .iter()
-        .map(|source| open(source))
+        .map(|source| open_library(source))
         .collect::<Result<Vec<_>, _>>()?;
     let mut definitions = Definitions::new();
     for (source, library) in sources.iter().zip(&libraries) {
@@ -278,56 +276,6 @@ fn copy_cell(
     Ok(())
 }
 
-fn open(path: &Path) -> Result<GdsLibrary, GeomError> {
-    let fail = |message: String| GeomError::new(path, message);
-
-    let bytes = std::fs::read(path).map_err(|error| fail(format!("cannot read: {error}")))?;
-    let library =
-        GdsLibrary::from_bytes(&bytes).map_err(|error| fail(format!("not a GDS file: {error}")))?;
-    let db_unit = library.units.db_unit();
-    if (db_unit - DATABASE_UNIT).abs() > 1e-15 {
-        return Err(fail(format!("database unit is {db_unit} m, expected 1 nm")));
-    }
-    Ok(library)
-}
-
-fn top_cell<'a>(library: &'a GdsLibrary, name: Option<&str>) -> Result<&'a GdsStruct, String> {
-    if let Some(name) = name {
-        return library
-            .structs
-            .iter()
-            .find(|cell| cell.name == name)
-            .ok_or_else(|| format!("no cell named {name}"));
-    }
-
-    let referenced: BTreeSet<&str> = library
-        .structs
-        .iter()
-        .flat_map(|cell| &cell.elems)
-        .filter_map(|element| match element {
-            GdsElement::GdsStructRef(reference) => Some(reference.name.as_str()),
-            GdsElement::GdsArrayRef(array) => Some(array.name.as_str()),
-            _ => None,
-        })
-        .collect();
-    let tops: Vec<&GdsStruct> = library
-        .structs
-        .iter()
-        .filter(|cell| !referenced.contains(cell.name.as_str()))
-        .collect();
-    match tops.as_slice() {
-        [top] => Ok(top),
-        [] => Err("no top cell".to_string()),
-        _ => {
-            let names: Vec<&str> = tops.iter().map(|cell| cell.name.as_str()).collect();
-            Err(format!(
-                "{} top cells ({}), name one",
-                names.len(),
-                names.join(", ")
-            ))
-        }
-    }
-}
 
 fn point(x: i64, y: i64) -> Option<GdsPoint> {
     Some(GdsPoint::new(
