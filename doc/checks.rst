@@ -249,12 +249,15 @@ library three times, then the kit's deck (``sky130A_mr.drc`` with FEOL, BEOL
 and off-grid rules, one thread) on each of the 437 cells, three runs at a time.
 The figures below are from that script at commit f9767e2, on three cores of an
 8-core machine while a CI run held two others (load average 1.7 at the start,
-5.2 at the end).
+5.2 at the end). The row with the wells check is from three runs of the
+release build by hand on 2026-12-20, on the same machine with a CI run holding
+two cores, and the same runs without wells took 0.18 to 0.27 s.
 
 =======================================================  ================
 Run                                                      Wall time
 =======================================================  ================
 ``dicla check``, abutment and grid, 437 cells             0.23 to 0.36 s
+``dicla check``, abutment, grid and wells, 437 cells      0.22 to 0.42 s
 KLayout DRC, one run per cell, summed                     3,178 s
 KLayout DRC, the same 437 runs three at a time            1,063 s
 =======================================================  ================
