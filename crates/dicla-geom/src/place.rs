@@ -276,7 +276,6 @@ fn copy_cell(
     Ok(())
 }
 
-
 fn point(x: i64, y: i64) -> Option<GdsPoint> {
     Some(GdsPoint::new(
         i32::try_from(x).ok()?,
