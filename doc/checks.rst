@@ -147,7 +147,10 @@ added by hand (0.46 + 1.84 + 8.28 um). A KLayout script run once on
 the lower buffer well) read the same: three n-well regions (the two buffer
 wells and the logic well the flipped rows share), buffer taps at x = 0.23,
 10.81, 21.39, 30.13 and 38.87 um, and ends 0.23 um from a tap. The script is
-not kept. nwell.2a also reads 1.27 um in KLayout's sky130A_mr.drc deck.
+not kept. nwell.2a also reads 1.27 um in KLayout's sky130A_mr.drc deck. That
+deck, run once by hand on both row files of ``make check`` (FEOL, BEOL and
+off-grid rules, KLayout 0.30.8 on 2026-12-20), reported no item in either, so
+the flipped rows abut cleanly with tap_1 where ``dicla row`` put it.
 cmp42_qr_1 is 27.6 um wide, wider than the pitch, so the taps on either side
 of it stand 28.06 um apart. ``make check`` builds two such rows as well and
 prints their failure as a listed miss, which stays in ``signoff/pending``
