@@ -2,7 +2,7 @@ use std::fmt;
 use std::path::{Path, PathBuf};
 
 use dicla_geom::GeomError;
-use dicla_tech::{TechError, TemplateError};
+use dicla_tech::TechError;
 
 /// An input that cannot be read, with its file and the place in it.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -28,16 +28,6 @@ pub fn fail(file: &Path, place: Option<String>, message: impl Into<String>) -> C
         file: file.to_path_buf(),
         place,
         message: message.into(),
-    }
-}
-
-impl From<TemplateError> for CheckError {
-    fn from(error: TemplateError) -> CheckError {
-        CheckError {
-            place: error.line.map(|line| format!("line {line}")),
-            file: error.file,
-            message: error.message,
-        }
     }
 }
 

@@ -17,22 +17,6 @@ use crate::library::cell_gds;
 use crate::report::Outcome;
 use crate::wells::{analyse, Place, CHECK};
 
-/// Where a rectangle drawn in a cell lands once the cell is placed.
-pub fn placed(rect: &Rect, placement: &Placement) -> Rect {
-    let (sx, sy) = match placement.orient {
-        Orient::R0 => (1, 1),
-        Orient::MX => (1, -1),
-        Orient::MY => (-1, 1),
-        Orient::R180 => (-1, -1),
-    };
-    Rect::new(
-        sx * rect.x0 + placement.x,
-        sy * rect.y0 + placement.y,
-        sx * rect.x1 + placement.x,
-        sy * rect.y1 + placement.y,
-    )
-}
-
 fn flips_rows(orient: Orient) -> bool {
     matches!(orient, Orient::MX | Orient::R180)
 }
@@ -131,9 +115,9 @@ pub fn check_rows(template: &Template, file: &Path, top: Option<&str>) -> Result
             let (outline, taps) = &cells[&placement.cell];
             Instance {
                 cell: placement.cell.clone(),
-                outline: placed(outline, placement),
+                outline: placement.place(outline),
                 flipped: flips_rows(placement.orient),
-                taps: taps.iter().map(|(place, rect)| (*place, placed(rect, placement))).collect(),
+                taps: taps.iter().map(|(place, rect)| (*place, placement.place(rect))).collect(),
             }
         })
         .collect();

@@ -6,7 +6,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use gds21::{GdsElement, GdsPoint, GdsStrans, GdsStruct};
+use gds21::{GdsArrayRef, GdsElement, GdsPoint, GdsStrans, GdsStruct};
 
 use crate::gds::open_library;
 use crate::{GeomError, Rect};
@@ -102,26 +102,33 @@ fn flatten(
             }
             GdsElement::GdsArrayRef(array) => {
                 let child = lookup(by_name, &array.name)?;
-                let (cols, rows) = (i64::from(array.cols), i64::from(array.rows));
-                if cols <= 0 || rows <= 0 {
-                    return Err(format!("array of {} has {cols} by {rows} elements", array.name));
-                }
-                let origin = (i64::from(array.xy[0].x), i64::from(array.xy[0].y));
-                let column = ((i64::from(array.xy[1].x) - origin.0) / cols, (i64::from(array.xy[1].y) - origin.1) / cols);
-                let row = ((i64::from(array.xy[2].x) - origin.0) / rows, (i64::from(array.xy[2].y) - origin.1) / rows);
-                for c in 0..cols {
-                    for r in 0..rows {
-                        let x = origin.0 + c * column.0 + r * row.0;
-                        let y = origin.1 + c * column.1 + r * row.1;
-                        let local = Transform::from_strans(array.strans.as_ref(), x, y)?;
-                        flatten(by_name, child, &transform.then(&local), depth + 1, out)?;
-                    }
+                for (x, y) in array_origins(array)? {
+                    let local = Transform::from_strans(array.strans.as_ref(), x, y)?;
+                    flatten(by_name, child, &transform.then(&local), depth + 1, out)?;
                 }
             }
             GdsElement::GdsNode(_) => {}
         }
     }
     Ok(())
+}
+
+/// The origin of every element of an array reference, row by row.
+pub(crate) fn array_origins(array: &GdsArrayRef) -> Result<Vec<(i64, i64)>, String> {
+    let (cols, rows) = (i64::from(array.cols), i64::from(array.rows));
+    if cols <= 0 || rows <= 0 {
+        return Err(format!("array of {} has {cols} by {rows} elements", array.name));
+    }
+    let origin = (i64::from(array.xy[0].x), i64::from(array.xy[0].y));
+    let column = ((i64::from(array.xy[1].x) - origin.0) / cols, (i64::from(array.xy[1].y) - origin.1) / cols);
+    let row = ((i64::from(array.xy[2].x) - origin.0) / rows, (i64::from(array.xy[2].y) - origin.1) / rows);
+    let mut origins = Vec::new();
+    for r in 0..rows {
+        for c in 0..cols {
+            origins.push((origin.0 + c * column.0 + r * row.0, origin.1 + c * column.1 + r * row.1));
+        }
+    }
+    Ok(origins)
 }
 
 fn lookup<'a>(by_name: &BTreeMap<&str, &'a GdsStruct>, name: &str) -> Result<&'a GdsStruct, String> {

@@ -7,9 +7,9 @@ use std::path::{Path, PathBuf};
 
 use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsUnits};
 
-use crate::flat::Transform;
+use crate::flat::{array_origins, Transform};
 use crate::gds::{open_library, pick_cell, DATABASE_UNIT, STAMP};
-use crate::GeomError;
+use crate::{GeomError, Rect};
 
 
 /// One cell in a row, in nanometres. (x, y) is where the cell's own origin
@@ -20,6 +20,19 @@ pub struct Placement {
     pub x: i64,
     pub y: i64,
     pub orient: Orient,
+}
+
+impl Placement {
+    /// Where a rectangle drawn in the cell lands once the cell is placed.
+    pub fn place(&self, rect: &Rect) -> Rect {
+        let (sx, sy) = match self.orient {
+            Orient::R0 => (1, 1),
+            Orient::MX => (1, -1),
+            Orient::MY => (-1, 1),
+            Orient::R180 => (-1, -1),
+        };
+        Rect::new(sx * rect.x0 + self.x, sy * rect.y0 + self.y, sx * rect.x1 + self.x, sy * rect.y1 + self.y)
+    }
 }
 
 /// Orientations a row can hold, named as in LEF and DEF.
@@ -96,30 +109,10 @@ pub fn read_placements(
                 placements.push(placed);
             }
             GdsElement::GdsArrayRef(array) => {
-                let (cols, rows) = (i64::from(array.cols), i64::from(array.rows));
-                if cols <= 0 || rows <= 0 {
-                    return Err(in_cell(format!(
-                        "array of {} has {cols} by {rows} elements",
-                        array.name
-                    )));
-                }
-                let origin = (i64::from(array.xy[0].x), i64::from(array.xy[0].y));
-                let column = (
-                    (i64::from(array.xy[1].x) - origin.0) / cols,
-                    (i64::from(array.xy[1].y) - origin.1) / cols,
-                );
-                let row = (
-                    (i64::from(array.xy[2].x) - origin.0) / rows,
-                    (i64::from(array.xy[2].y) - origin.1) / rows,
-                );
-                for r in 0..rows {
-                    for c in 0..cols {
-                        let x = origin.0 + c * column.0 + r * row.0;
-                        let y = origin.1 + c * column.1 + r * row.1;
-                        let placed =
-                            placement(&array.name, array.strans.as_ref(), x, y).map_err(in_cell)?;
-                        placements.push(placed);
-                    }
+                for (x, y) in array_origins(array).map_err(in_cell)? {
+                    let placed =
+                        placement(&array.name, array.strans.as_ref(), x, y).map_err(in_cell)?;
+                    placements.push(placed);
                 }
             }
             _ => {}

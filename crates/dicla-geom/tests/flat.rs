@@ -2,23 +2,16 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::scratch;
+use common::{save, scratch};
 use dicla_geom::flat::{read_library, FlatCell};
 use dicla_geom::Rect;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsUnits};
+use gds21::{GdsBoundary, GdsElement, GdsPath, GdsPoint, GdsStrans, GdsStructRef};
 
 const MET1: (i16, i16) = (68, 20);
 
-fn save(test: &str, cells: &[(&str, Vec<GdsElement>)]) -> PathBuf {
+fn saved(test: &str, cells: &[(&str, Vec<GdsElement>)]) -> PathBuf {
     let path = scratch(test).join("flat.gds");
-    let mut library = GdsLibrary::new("other");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    for (name, elements) in cells {
-        let mut cell = GdsStruct::new(*name);
-        cell.elems.extend(elements.iter().cloned());
-        library.structs.push(cell);
-    }
-    library.save(&path).unwrap();
+    save(&path, cells);
     path
 }
 
@@ -62,7 +55,7 @@ fn assert_error(path: &Path, words: &str) {
 #[test]
 fn l_shaped_polygon_becomes_two_rectangles() {
     let l = polygon(&[(0, 0), (300, 0), (300, 100), (100, 100), (100, 200), (0, 200), (0, 0)]);
-    let cells = read_library(&save("flat-l", &[("ell", vec![l])])).unwrap();
+    let cells = read_library(&saved("flat-l", &[("ell", vec![l])])).unwrap();
     let expected = vec![Rect::new(0, 0, 300, 100), Rect::new(0, 100, 100, 200)];
     assert_eq!(sorted(cell(&cells, "ell").rects(MET1)), expected);
 }
@@ -71,7 +64,7 @@ fn l_shaped_polygon_becomes_two_rectangles() {
 fn flush_and_extended_paths() {
     let flush = path(&[(0, 0), (1000, 0)], 480, 0);
     let extended = path(&[(0, 2000), (0, 1000)], 200, 2);
-    let cells = read_library(&save("flat-paths", &[("paths", vec![flush, extended])])).unwrap();
+    let cells = read_library(&saved("flat-paths", &[("paths", vec![flush, extended])])).unwrap();
     let expected = vec![Rect::new(-100, 900, 100, 2100), Rect::new(0, -240, 1000, 240)];
     assert_eq!(sorted(cell(&cells, "paths").rects(MET1)), expected);
 }
@@ -80,7 +73,7 @@ fn flush_and_extended_paths() {
 fn references_land_where_their_transform_puts_them() {
     let leaf = polygon(&[(10, 20), (110, 20), (110, 70), (10, 70), (10, 20)]);
     let parent = vec![reference("leaf", 1000, 2000, true, 90.0), reference("leaf", 5000, 0, false, 90.0)];
-    let cells = read_library(&save("flat-references", &[("leaf", vec![leaf]), ("parent", parent)])).unwrap();
+    let cells = read_library(&saved("flat-references", &[("leaf", vec![leaf]), ("parent", parent)])).unwrap();
 
     // Reflected about x and turned a quarter, (x, y) lands on (y, x). Turned
     // only, it lands on (-y, x).
@@ -93,13 +86,13 @@ fn references_land_where_their_transform_puts_them() {
 #[test]
 fn angled_polygon_names_its_cell() {
     let angled = polygon(&[(0, 0), (100, 0), (150, 100), (0, 100), (0, 0)]);
-    let path = save("flat-angled", &[("slanted", vec![angled])]);
+    let path = saved("flat-angled", &[("slanted", vec![angled])]);
     assert_error(&path, "cell slanted: boundary on 68/20 has an edge that is not Manhattan");
 }
 
 #[test]
 fn reference_to_a_missing_cell_is_an_error() {
-    let path = save("flat-missing", &[("parent", vec![reference("ghost", 0, 0, false, 0.0)])]);
+    let path = saved("flat-missing", &[("parent", vec![reference("ghost", 0, 0, false, 0.0)])]);
     assert_error(&path, "cell parent: references cell ghost, which the library does not hold");
 }
 
@@ -109,5 +102,5 @@ fn cyclic_references_are_an_error() {
         ("ping", vec![reference("pong", 0, 0, false, 0.0)]),
         ("pong", vec![reference("ping", 0, 0, false, 0.0)]),
     ];
-    assert_error(&save("flat-cycle", &cells), "references nest deeper than 32 levels");
+    assert_error(&saved("flat-cycle", &cells), "references nest deeper than 32 levels");
 }

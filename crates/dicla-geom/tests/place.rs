@@ -2,15 +2,12 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::scratch;
+use common::{save, scratch};
 use dicla_geom::flat::read_library;
 use dicla_geom::gds::write_gds;
 use dicla_geom::place::{read_placements, write_placed, Orient, Placement};
 use dicla_geom::{GeomError, Layer, Layout, Rect, Shape};
-use gds21::{
-    GdsArrayRef, GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
-    GdsUnits,
-};
+use gds21::{GdsArrayRef, GdsBoundary, GdsElement, GdsPoint, GdsStrans, GdsStructRef};
 
 const MARK: Rect = Rect {
     x0: 100,
@@ -60,17 +57,6 @@ fn landed(rect: Rect, x: i64, y: i64, orient: Orient) -> Rect {
         Orient::MY => Rect::new(x - rect.x1, y + rect.y0, x - rect.x0, y + rect.y1),
         Orient::R180 => Rect::new(x - rect.x1, y - rect.y1, x - rect.x0, y - rect.y0),
     }
-}
-
-fn save(path: &Path, cells: &[(&str, Vec<GdsElement>)]) {
-    let mut library = GdsLibrary::new("other");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    for (name, elements) in cells {
-        let mut cell = GdsStruct::new(*name);
-        cell.elems.extend(elements.iter().cloned());
-        library.structs.push(cell);
-    }
-    library.save(path).unwrap();
 }
 
 fn leaf() -> GdsElement {
@@ -125,6 +111,11 @@ fn row_in_all_orientations_reads_back_and_flattens() {
     let mut met1 = row.rects(Layer::Met1.gds()).to_vec();
     met1.sort();
     assert_eq!(met1, expected);
+
+    // the checks place rectangles without flattening
+    for placement in &placements {
+        assert_eq!(placement.place(&MARK), landed(MARK, placement.x, placement.y, placement.orient));
+    }
 }
 
 #[test]

@@ -1,8 +1,10 @@
 //! The row template and the PDK design rules that the stick compiler and the checks read.
 
+mod error;
 mod raw;
 mod techfile;
 mod template;
 
+pub use error::{TechError, TemplateError};
 pub use techfile::*;
 pub use template::*;

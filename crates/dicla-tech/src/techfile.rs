@@ -1,24 +1,6 @@
-use std::fmt;
 use std::path::{Path, PathBuf};
 
-/// A tech file error, with the file and, where one applies, the line.
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct TechError {
-    pub file: PathBuf,
-    pub line: Option<usize>,
-    pub message: String,
-}
-
-impl fmt::Display for TechError {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        match self.line {
-            Some(line) => write!(f, "{}:{}: {}", self.file.display(), line, self.message),
-            None => write!(f, "{}: {}", self.file.display(), self.message),
-        }
-    }
-}
-
-impl std::error::Error for TechError {}
+use crate::error::TechError;
 
 /// Magic's sky130A tech file under the PDK root named by PDK_ROOT, or under /opt/pdk.
 pub fn sky130a_tech_path() -> PathBuf {

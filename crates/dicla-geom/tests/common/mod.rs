@@ -1,6 +1,8 @@
 #![allow(dead_code)]
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+
+use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsUnits};
 
 use dicla_geom::{Direction, Label, Layer, Layout, Pin, PinUse, Rect, Shape};
 
@@ -8,6 +10,18 @@ pub fn case(name: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
         .join("../../tests/cases/geom")
         .join(name)
+}
+
+/// Writes cells of raw GDS elements, in a 1 nm database unit, as one library.
+pub fn save(path: &Path, cells: &[(&str, Vec<GdsElement>)]) {
+    let mut library = GdsLibrary::new("other");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    for (name, elements) in cells {
+        let mut cell = GdsStruct::new(*name);
+        cell.elems.extend(elements.iter().cloned());
+        library.structs.push(cell);
+    }
+    library.save(path).unwrap();
 }
 
 /// A fresh scratch folder for one test.
