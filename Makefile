@@ -62,10 +62,11 @@ REPORT := build/report
 ROWS := build/rows
 ROW = $(DICLA) row --template $(TEMPLATE) --gds build/gds/*.gds --lef build/lef/*.lef --rows 2
 ROW_CELLS := fa_qr_1 lsr_1 fa_2 lsr_1 fa_qr_1 fa_2
+NARROW_ROW = $(ROW) --name narrow --out $(ROWS)/narrow.gds --cells $(ROW_CELLS)
 WIDE_ROW_CELLS := fa_qr_1 lsr_1 cmp42_qr_1 fa_2
 
 check:
-	@$(STAGE) dicla-row $(ROW) --name narrow --out $(ROWS)/narrow.gds --cells $(ROW_CELLS)
+	@$(STAGE) dicla-row $(NARROW_ROW)
 	@$(STAGE) dicla-check $(DICLA) check --template $(TEMPLATE) --tech $(TECH) --gds build/gds/*.gds --lef build/lef/*.lef --row $(ROWS)/narrow.gds --json $(REPORT)/check.json --misses 20
 	@$(STAGE) dicla-row-wide sh -c '$(ROW) --name wide --out $(ROWS)/wide.gds --cells $(WIDE_ROW_CELLS) && \
 	{ $(DICLA) check wells --template $(TEMPLATE) --tech $(TECH) --gds build/gds/*.gds --lef build/lef/*.lef --cell tap_1 --row $(ROWS)/wide.gds --misses 3; \
@@ -88,7 +89,7 @@ signoff:
 # items. Its own failures are gated by check and by signoff, so it only prints.
 report:
 	@echo "== dicla report"
-	@$(STAGE) dicla-report sh -c '$(ROW) --name narrow --out $(ROWS)/narrow.gds --cells $(ROW_CELLS) && \
+	@$(STAGE) dicla-report sh -c '$(NARROW_ROW) && \
 	$(DICLA) report --template $(TEMPLATE) --tech $(TECH) --row $(ROWS)/narrow.gds --gds build/gds/*.gds --lef build/lef/*.lef --signoff build/signoff/dicla/report.json --json $(REPORT)/dicla.json --text $(REPORT)/dicla.txt --misses 20; test $$? -le 1'
 
 # The report on the kit's own cells is printed, never gating, but a report

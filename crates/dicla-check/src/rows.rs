@@ -15,7 +15,7 @@ use crate::connect::{extent, regions};
 use crate::error::{fail, CheckError};
 use crate::library::cell_gds;
 use crate::report::Outcome;
-use crate::wells::{analyse, Place, CHECK};
+use crate::wells::{analyse, span, Place, CHECK};
 
 fn flips_rows(orient: Orient) -> bool {
     matches!(orient, Orient::MX | Orient::R180)
@@ -275,7 +275,7 @@ fn region_miss(template: &Template, instances: &[Instance], rows: &[Row], region
         .position(|row| row.y0 <= centre && centre <= row.y1)
         .or_else(|| rows.iter().position(|row| box_.y0 < row.y1 && row.y0 < box_.y1))
         .unwrap_or(0);
-    let at = format!("x {} to {}, y {} to {}", um(box_.x0), um(box_.x1), um(box_.y0), um(box_.y1));
+    let at = span(&box_);
 
     // wells the region's rectangles lie in
     let mut lines: Vec<(usize, usize)> = Vec::new();
@@ -293,7 +293,7 @@ fn region_miss(template: &Template, instances: &[Instance], rows: &[Row], region
             None => {
                 return (
                     home,
-                    Some(format!("the n-well at x {} to {}, y {} to {} lies in no well of any row", um(rect.x0), um(rect.x1), um(rect.y0), um(rect.y1))),
+                    Some(format!("the n-well at {} lies in no well of any row", span(rect))),
                 )
             }
         }

@@ -62,7 +62,8 @@ pub struct CellWells {
     pub misses: Vec<String>,
 }
 
-fn span(rect: &Rect) -> String {
+/// A rectangle's extent, as the misses give it.
+pub(crate) fn span(rect: &Rect) -> String {
     format!("x {} to {}, y {} to {}", um(rect.x0), um(rect.x1), um(rect.y0), um(rect.y1))
 }
 
@@ -289,22 +290,19 @@ pub fn check_cell(template: &Template, name: &str, gds: Option<&CellGds>, lef_wi
 pub fn check_template(template: &Template, nwell_space: i64) -> Outcome {
     let name = format!("template {}", template.name);
     let height = template.height;
-    let mut others: Vec<(String, &str, i64, i64)> = Vec::new();
-    for well in &template.wells {
-        others.push((format!("the {} well", well.name), &well.net, well.y0, well.y1));
-        others.push((format!("the {} well of the row above", well.name), &well.net, 2 * height - well.y1, 2 * height - well.y0));
-        others.push((format!("the {} well of the row below", well.name), &well.net, -well.y1, -well.y0));
+    // each well of the row by its index, then the wells of the flipped rows
+    let mut others: Vec<(Option<usize>, String, &str, i64, i64)> = Vec::new();
+    for (index, well) in template.wells.iter().enumerate() {
+        others.push((Some(index), format!("the {} well", well.name), &well.net, well.y0, well.y1));
+        others.push((None, format!("the {} well of the row above", well.name), &well.net, 2 * height - well.y1, 2 * height - well.y0));
+        others.push((None, format!("the {} well of the row below", well.name), &well.net, -well.y1, -well.y0));
     }
 
     let mut misses = Vec::new();
     let mut least: Option<(i64, String)> = None;
     for (index, well) in template.wells.iter().enumerate() {
-        for (other, net, y0, y1) in &others {
-            let same_well = *other == format!("the {} well", well.name);
-            let earlier = template.wells[..index].iter().any(|w| *other == format!("the {} well", w.name));
-            if same_well || earlier {
-                continue;
-            }
+        // a pair in the row is taken once, from its earlier well
+        for (_, other, net, y0, y1) in others.iter().filter(|o| o.0.map_or(true, |i| i > index)) {
             let gap = well.y0.max(*y0) - well.y1.min(*y1);
             let pair = format!("the {} well ({}) and {other} ({net})", well.name, well.net);
             let different = well.net != *net;

@@ -11,7 +11,6 @@ use crate::flat::{array_origins, Transform};
 use crate::gds::{open_library, pick_cell, DATABASE_UNIT, STAMP};
 use crate::{GeomError, Rect};
 
-
 /// One cell in a row, in nanometres. (x, y) is where the cell's own origin
 /// lands after the orientation is applied, as for a GDS reference.
 #[derive(Debug, Clone, PartialEq, Eq, Hash)]

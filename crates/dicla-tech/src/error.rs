@@ -1,5 +1,5 @@
 use std::fmt;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 /// A file the crate could not read, with the line where reading stopped.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -8,9 +8,6 @@ pub struct TechError {
     pub line: Option<usize>,
     pub message: String,
 }
-
-/// The template reader's errors are the crate's one error type.
-pub type TemplateError = TechError;
 
 impl fmt::Display for TechError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
@@ -22,3 +19,12 @@ impl fmt::Display for TechError {
 }
 
 impl std::error::Error for TechError {}
+
+/// The whole text of a file the crate reads.
+pub(crate) fn read_text(path: &Path) -> Result<String, TechError> {
+    std::fs::read_to_string(path).map_err(|e| TechError {
+        file: path.to_path_buf(),
+        line: None,
+        message: format!("cannot read: {e}"),
+    })
+}

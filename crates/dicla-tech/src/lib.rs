@@ -5,6 +5,6 @@ mod raw;
 mod techfile;
 mod template;
 
-pub use error::{TechError, TemplateError};
+pub use error::TechError;
 pub use techfile::*;
 pub use template::*;

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use crate::error::TechError;
+use crate::error::{read_text, TechError};
 
 /// Magic's sky130A tech file under the PDK root named by PDK_ROOT, or under /opt/pdk.
 pub fn sky130a_tech_path() -> PathBuf {
@@ -45,12 +45,7 @@ struct Section {
 
 impl TechFile {
     pub fn load(path: &Path) -> Result<TechFile, TechError> {
-        let text = std::fs::read_to_string(path).map_err(|e| TechError {
-            file: path.to_path_buf(),
-            line: None,
-            message: format!("cannot read the tech file: {e}"),
-        })?;
-        TechFile::parse(path, &text)
+        TechFile::parse(path, &read_text(path)?)
     }
 
     pub fn parse(path: &Path, text: &str) -> Result<TechFile, TechError> {

@@ -1,4 +1,4 @@
-use crate::error::TemplateError;
+use crate::error::{read_text, TechError};
 use crate::raw::*;
 use std::collections::BTreeMap;
 use std::ops::Range;
@@ -148,18 +148,13 @@ pub const RULE_NAMES: &[&str] = &[
 ];
 
 impl Template {
-    pub fn load(path: &Path) -> Result<Template, TemplateError> {
-        let text = std::fs::read_to_string(path).map_err(|e| TemplateError {
-            file: path.to_path_buf(),
-            line: None,
-            message: format!("cannot read: {e}"),
-        })?;
-        Template::parse(path, &text)
+    pub fn load(path: &Path) -> Result<Template, TechError> {
+        Template::parse(path, &read_text(path)?)
     }
 
-    pub fn parse(path: &Path, text: &str) -> Result<Template, TemplateError> {
+    pub fn parse(path: &Path, text: &str) -> Result<Template, TechError> {
         let reader = Reader { file: path, text };
-        let raw: RawTemplate = toml::from_str(text).map_err(|e| TemplateError {
+        let raw: RawTemplate = toml::from_str(text).map_err(|e| TechError {
             file: path.to_path_buf(),
             line: e.span().map(|s| reader.line_of(s.start)),
             message: e.message().trim().to_string(),
@@ -230,15 +225,15 @@ impl Reader<'_> {
         self.text[..offset.min(self.text.len())].matches('\n').count() + 1
     }
 
-    fn error(&self, span: Range<usize>, message: String) -> TemplateError {
-        TemplateError {
+    fn error(&self, span: Range<usize>, message: String) -> TechError {
+        TechError {
             file: self.file.to_path_buf(),
             line: Some(self.line_of(span.start)),
             message,
         }
     }
 
-    fn nm(&self, value: f64, span: Range<usize>, grid: i64, what: &str) -> Result<i64, TemplateError> {
+    fn nm(&self, value: f64, span: Range<usize>, grid: i64, what: &str) -> Result<i64, TechError> {
         if !value.is_finite() {
             return Err(self.error(span, format!("{what} is not a number")));
         }
@@ -252,11 +247,11 @@ impl Reader<'_> {
         Ok(nm)
     }
 
-    fn um(&self, value: &Um, grid: i64, what: &str) -> Result<i64, TemplateError> {
+    fn um(&self, value: &Um, grid: i64, what: &str) -> Result<i64, TechError> {
         self.nm(*value.get_ref(), value.span(), grid, what)
     }
 
-    fn positive(&self, value: &Um, grid: i64, what: &str) -> Result<i64, TemplateError> {
+    fn positive(&self, value: &Um, grid: i64, what: &str) -> Result<i64, TechError> {
         let nm = self.um(value, grid, what)?;
         if nm <= 0 {
             return Err(self.error(value.span(), format!("{what} must be positive")));
@@ -264,7 +259,7 @@ impl Reader<'_> {
         Ok(nm)
     }
 
-    fn interval(&self, pair: &Span2, grid: i64, what: &str) -> Result<(i64, i64), TemplateError> {
+    fn interval(&self, pair: &Span2, grid: i64, what: &str) -> Result<(i64, i64), TechError> {
         let [a, b] = *pair.get_ref();
         let lo = self.nm(a, pair.span(), grid, what)?;
         let hi = self.nm(b, pair.span(), grid, what)?;
@@ -279,7 +274,7 @@ impl Reader<'_> {
         list: &Spanned<Vec<[f64; 2]>>,
         grid: i64,
         what: &str,
-    ) -> Result<Vec<(i64, i64)>, TemplateError> {
+    ) -> Result<Vec<(i64, i64)>, TechError> {
         let mut out = Vec::new();
         for [a, b] in list.get_ref() {
             let lo = self.nm(*a, list.span(), grid, what)?;
@@ -297,7 +292,7 @@ impl Reader<'_> {
         Ok(out)
     }
 
-    fn choice<'v>(&self, value: &'v Spanned<String>, allowed: &[&str], what: &str) -> Result<&'v str, TemplateError> {
+    fn choice<'v>(&self, value: &'v Spanned<String>, allowed: &[&str], what: &str) -> Result<&'v str, TechError> {
         let text = value.get_ref().as_str();
         if allowed.contains(&text) {
             Ok(text)
@@ -309,14 +304,14 @@ impl Reader<'_> {
         }
     }
 
-    fn usage(&self, value: &Spanned<String>) -> Result<RailUse, TemplateError> {
+    fn usage(&self, value: &Spanned<String>) -> Result<RailUse, TechError> {
         Ok(match self.choice(value, &["power", "ground"], "use")? {
             "power" => RailUse::Power,
             _ => RailUse::Ground,
         })
     }
 
-    fn resolve(&self, raw: RawTemplate) -> Result<Template, TemplateError> {
+    fn resolve(&self, raw: RawTemplate) -> Result<Template, TechError> {
         let grid_value = *raw.grid.get_ref();
         let grid = (grid_value * 1000.0).round() as i64;
         if grid <= 0 || ((grid_value * 1000.0) - grid as f64).abs() > 1e-6 {
@@ -424,7 +419,7 @@ impl Reader<'_> {
 
         // profiles
         let overhang = self.um(&raw.profile.overhang, grid, "overhang")?;
-        let profile = |p: &RawProfile| -> Result<Profile, TemplateError> {
+        let profile = |p: &RawProfile| -> Result<Profile, TechError> {
             let mut layers = BTreeMap::new();
             layers.insert("nwell".to_string(), self.intervals(&p.nwell, grid, "nwell")?);
             layers.insert("nsdm".to_string(), self.intervals(&p.nsdm, grid, "nsdm")?);
@@ -455,7 +450,7 @@ impl Reader<'_> {
         }
         if let Some(missing) = RULE_NAMES.iter().find(|n| !rules.contains_key(**n)) {
             let line = self.text.lines().position(|l| l.trim() == "[rules]").map(|i| i + 1);
-            return Err(TemplateError {
+            return Err(TechError {
                 file: self.file.to_path_buf(),
                 line,
                 message: format!("rule '{missing}' is missing"),

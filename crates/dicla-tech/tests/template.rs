@@ -9,7 +9,7 @@ fn text() -> String {
     std::fs::read_to_string(qr16()).unwrap()
 }
 
-fn parse(text: &str) -> Result<Template, dicla_tech::TemplateError> {
+fn parse(text: &str) -> Result<Template, dicla_tech::TechError> {
     Template::parse(Path::new("case.toml"), text)
 }
 
