@@ -1,7 +1,7 @@
 use std::fmt;
-use std::io::{BufRead, BufReader, Write};
+use std::io::{self, BufRead, BufReader, PipeReader, Write};
 use std::path::{Path, PathBuf};
-use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+use std::process::{Child, Command, Stdio};
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct SpiceError(pub String);
@@ -24,14 +24,49 @@ pub fn error_line(line: &str) -> bool {
     lower.contains("error") || lower.contains("fatal") || lower.contains("aborted") || lower.contains("no such vector")
 }
 
+/// Questions that ngspice answers from stdin, such as "Run Spice anyway? y/n ?"
+/// and "Are you sure you want to quit (yes)? ".
+pub fn question_line(line: &str) -> bool {
+    let lower = line.trim_end().to_ascii_lowercase();
+    lower.contains("y/n") || (lower.ends_with('?') && lower.contains("(yes)"))
+}
+
+/// Reads one line into `raw` and returns its length, 0 at the end. A question
+/// that ngspice leaves open without a newline also ends the read, because
+/// nothing more will come until it is answered.
+pub fn read_reply(output: &mut impl BufRead, raw: &mut Vec<u8>) -> io::Result<usize> {
+    let start = raw.len();
+    loop {
+        let available = match output.fill_buf() {
+            Ok(available) => available,
+            Err(e) if e.kind() == io::ErrorKind::Interrupted => continue,
+            Err(e) => return Err(e),
+        };
+        if available.is_empty() {
+            break;
+        }
+        if let Some(end) = available.iter().position(|&byte| byte == b'\n') {
+            raw.extend_from_slice(&available[..=end]);
+            output.consume(end + 1);
+            break;
+        }
+        let count = available.len();
+        raw.extend_from_slice(available);
+        output.consume(count);
+        if question_line(&String::from_utf8_lossy(&raw[start..])) {
+            break;
+        }
+    }
+    Ok(raw.len() - start)
+}
+
 const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 
 /// One ngspice process in pipe mode, so that many sweeps share one load of
 /// the models (about 6 s at every start).
 pub struct Session {
     child: Child,
-    input: ChildStdin,
-    output: BufReader<ChildStdout>,
+    output: BufReader<PipeReader>,
     folder: PathBuf,
     markers: usize,
     transcript: std::fs::File,
@@ -41,24 +76,32 @@ impl Session {
     /// Starts ngspice in `folder`, which holds the deck. The kit's models need
     /// ngbehavior=hsa, and table() reads the format set after the deck.
     pub fn start(folder: &Path, deck: &str) -> Result<Session, SpiceError> {
+        Session::start_with(Path::new("ngspice"), folder, deck)
+    }
+
+    /// Starts `program` in place of ngspice, with the same arguments.
+    pub fn start_with(program: &Path, folder: &Path, deck: &str) -> Result<Session, SpiceError> {
         let init = folder.join(".spiceinit");
         std::fs::write(&init, SPICEINIT).map_err(|e| SpiceError(format!("{}: {e}", init.display())))?;
         let transcript_path = folder.join("session.log");
         let transcript = std::fs::File::create(&transcript_path)
             .map_err(|e| SpiceError(format!("{}: {e}", transcript_path.display())))?;
+
         // stderr carries the sweep progress and must be drained with stdout,
         // or a long sweep fills the pipe and both sides wait
-        let mut child = Command::new("sh")
-            .arg("-c")
-            .arg("exec ngspice -p 2>&1")
+        let (reader, writer) = io::pipe().map_err(|e| SpiceError(format!("no pipe for ngspice: {e}")))?;
+        let error_writer = writer.try_clone().map_err(|e| SpiceError(format!("no pipe for ngspice: {e}")))?;
+        let child = Command::new(program)
+            .arg("-p")
             .current_dir(folder)
             .stdin(Stdio::piped())
-            .stdout(Stdio::piped())
+            .stdout(writer)
+            .stderr(error_writer)
             .spawn()
-            .map_err(|e| SpiceError(format!("cannot start ngspice: {e}")))?;
-        let input = child.stdin.take().expect("piped stdin");
-        let output = BufReader::new(child.stdout.take().expect("piped stdout"));
-        let mut session = Session { child, input, output, folder: folder.to_path_buf(), markers: 0, transcript };
+            .map_err(|e| SpiceError(format!("cannot start {}: {e}", program.display())))?;
+
+        let output = BufReader::new(reader);
+        let mut session = Session { child, output, folder: folder.to_path_buf(), markers: 0, transcript };
         session.run(&[&format!("source {deck}"), "set wr_singlescale", "set wr_vecnames"])?;
         Ok(session)
     }
@@ -67,7 +110,8 @@ impl Session {
         &self.folder
     }
 
-    /// Sends the commands and reads until they are done; any error line fails.
+    /// Sends the commands and reads until they are done; any error line or
+    /// question fails.
     pub fn run(&mut self, commands: &[&str]) -> Result<Vec<String>, SpiceError> {
         self.markers += 1;
         let marker = format!("@@done{}@@", self.markers);
@@ -77,30 +121,52 @@ impl Session {
             text.push('\n');
         }
         text.push_str(&format!("echo {marker}\n"));
-        self.input
-            .write_all(text.as_bytes())
-            .and_then(|_| self.input.flush())
-            .map_err(|e| SpiceError(format!("ngspice stopped taking commands: {e}")))?;
+
+        // A refused write means ngspice has quit or is quitting. We stop it
+        // and still read what it printed, which tells why.
+        let sent = match self.child.stdin.as_mut() {
+            Some(input) => input.write_all(text.as_bytes()).and_then(|_| input.flush()),
+            None => Err(io::Error::new(io::ErrorKind::BrokenPipe, "ngspice was stopped")),
+        };
+        if sent.is_err() {
+            self.stop();
+        }
 
         let mut lines = Vec::new();
         let mut errors = Vec::new();
+        let mut netlist_line = None;
+        let mut undefined = Vec::new();
         loop {
             let mut raw = Vec::new();
-            let read = self
-                .output
-                .read_until(b'\n', &mut raw)
-                .map_err(|e| SpiceError(format!("reading ngspice: {e}")))?;
+            let read =
+                read_reply(&mut self.output, &mut raw).map_err(|e| SpiceError(format!("reading ngspice: {e}")))?;
             if read == 0 {
-                return fail(format!(
-                    "ngspice ended before '{}' was done{}",
-                    commands.first().unwrap_or(&""),
-                    errors.first().map(|e| format!(": {e}")).unwrap_or_default()
-                ));
+                let reason = match &sent {
+                    Err(e) => format!("ngspice stopped taking commands: {e}"),
+                    Ok(()) => format!("ngspice ended before '{}' was done", commands.first().unwrap_or(&"")),
+                };
+                return fail(format!("{reason}{}", errors.first().map(|e| format!(": {e}")).unwrap_or_default()));
             }
             let _ = self.transcript.write_all(&raw);
             let line = String::from_utf8_lossy(&raw).trim_end().to_string();
             if line.ends_with(&marker) && !line.contains("echo ") {
                 break;
+            }
+
+            // ngspice reads the answer from stdin, where it would take our
+            // marker and then wait for ever, so the run ends here
+            if question_line(&line) {
+                self.stop();
+                return fail(asked(&line, commands, &undefined));
+            }
+
+            if let Some(number) = line.trim().strip_prefix("Netlist line no.") {
+                netlist_line = Some(number.trim().trim_end_matches(':').to_string());
+            }
+            if let Some(name) =
+                line.trim().strip_prefix("Undefined parameter [").and_then(|rest| rest.strip_suffix(']'))
+            {
+                undefined.push((name.to_string(), netlist_line.take()));
             }
             if line.contains("Reference value") {
                 continue;
@@ -127,14 +193,41 @@ impl Session {
         self.run(&[analysis, &format!("wrdata {file} {}", vectors.join(" "))])?;
         Table::read(&path)
     }
+
+    fn stop(&mut self) {
+        let _ = self.child.kill();
+        let _ = self.child.wait();
+    }
 }
 
 impl Drop for Session {
     fn drop(&mut self) {
-        let _ = self.input.write_all(b"quit\n");
-        let _ = self.input.flush();
+        if let Some(input) = self.child.stdin.as_mut() {
+            let _ = input.write_all(b"quit\n");
+            let _ = input.flush();
+        }
         let _ = self.child.wait();
     }
+}
+
+/// The error for a question, naming any undefined parameters that led to it.
+fn asked(question: &str, commands: &[&str], undefined: &[(String, Option<String>)]) -> String {
+    let place = match commands.iter().find_map(|command| command.strip_prefix("source ")) {
+        Some(deck) => deck.trim().to_string(),
+        None => format!("'{}'", commands.first().unwrap_or(&"")),
+    };
+    if undefined.is_empty() {
+        return format!("ngspice asked '{}' while running {place} and was stopped", question.trim());
+    }
+    let names: Vec<String> = undefined
+        .iter()
+        .map(|(name, line)| match line {
+            Some(number) => format!("{name} (netlist line {number})"),
+            None => name.clone(),
+        })
+        .collect();
+    let noun = if names.len() == 1 { "parameter" } else { "parameters" };
+    format!("ngspice: undefined {noun} {} in {place}, and ngspice asked whether to run anyway", names.join(", "))
 }
 
 /// A wrdata file written with wr_singlescale and wr_vecnames: a header of

@@ -1,4 +1,23 @@
-use dicla_char::spice::{error_line, figures, Table};
+use dicla_char::spice::{error_line, figures, question_line, read_reply, Session, Table};
+use std::io::{self, BufReader, Read};
+use std::path::{Path, PathBuf};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/spice").join(name)
+}
+
+/// A fresh folder holding a copy of one deck.
+fn scratch(test: &str, deck: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("dicla-spice-{}-{test}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::copy(case(deck), folder.join(deck)).unwrap();
+    folder
+}
+
+fn transcript(folder: &Path) -> Vec<String> {
+    std::fs::read_to_string(folder.join("session.log")).unwrap().lines().map(str::to_string).collect()
+}
 
 const GOOD: &str = " v-sweep  v(xdut.cob)  v(xdut.sb)
  0.000e+00  1.8  1.8
@@ -51,4 +70,76 @@ fn error_lines_are_caught() {
 fn figures_skip_other_lines() {
     let text = "# note\nvs2 = 0.5392\nbad line = x\ndelay ps = 3\nvd2 = 1.1135\n";
     assert_eq!(figures(text), vec![("vs2".to_string(), 0.5392), ("vd2".to_string(), 1.1135)]);
+}
+
+#[test]
+fn questions_are_caught() {
+    assert!(question_line("Numparam expansion errors: Run Spice anyway? y/n ?"));
+    assert!(question_line("Are you sure you want to quit (yes)? "));
+    assert!(!question_line("Netlist line no. 2:"));
+    assert!(!question_line("Undefined parameter [supply]"));
+}
+
+// Hands out its chunks and fails any read after them.
+struct Chunks(Vec<&'static [u8]>);
+
+impl Read for Chunks {
+    fn read(&mut self, buffer: &mut [u8]) -> io::Result<usize> {
+        if self.0.is_empty() {
+            return Err(io::Error::other("read past the question"));
+        }
+        let chunk = self.0.remove(0);
+        buffer[..chunk.len()].copy_from_slice(chunk);
+        Ok(chunk.len())
+    }
+}
+
+#[test]
+fn open_question_ends_the_read() {
+    let mut output = BufReader::new(Chunks(vec![b"ngspice 5 -> quit\nAre you sure", b" you want to quit (yes)? "]));
+    let mut raw = Vec::new();
+    assert_eq!(read_reply(&mut output, &mut raw).unwrap(), 18);
+    assert_eq!(raw, b"ngspice 5 -> quit\n");
+    raw.clear();
+    read_reply(&mut output, &mut raw).unwrap();
+    assert_eq!(raw, b"Are you sure you want to quit (yes)? ");
+}
+
+#[test]
+fn undefined_parameter_stops_ngspice() {
+    let folder = scratch("undefined", "undefined.sp");
+    let error = Session::start(&folder, "undefined.sp").err().expect("a deck with an undefined parameter must fail");
+    assert!(error.0.contains("undefined parameter supply"), "{error}");
+    assert!(error.0.contains("undefined.sp"), "{error}");
+    let questions = transcript(&folder).iter().filter(|line| question_line(line)).count();
+    assert_eq!(questions, 1);
+}
+
+// The stand-in prints 11 lines ahead of its first question and 199 more
+// questions after it, so a session that reads on shows up in the count.
+#[test]
+fn stand_in_question_is_read_once() {
+    let folder = scratch("stand-in", "undefined.sp");
+    let error = Session::start_with(&case("stand_in_ngspice.sh"), &folder, "undefined.sp")
+        .err()
+        .expect("the stand-in asks a question, which must fail");
+    assert_eq!(
+        error.0,
+        "ngspice: undefined parameter vtrip (netlist line 2) in undefined.sp, and ngspice asked whether to run anyway"
+    );
+    let lines = transcript(&folder);
+    assert_eq!(lines.len(), 12, "{lines:?}");
+    assert!(question_line(&lines[11]));
+}
+
+#[test]
+fn divider_runs() {
+    let folder = scratch("divider", "divider.sp");
+    let mut session = Session::start(&folder, "divider.sp").unwrap();
+    let lines = session.run(&["op", "print v(out)"]).unwrap();
+    let values = figures(&lines.join("\n"));
+    assert_eq!(values.len(), 1, "{lines:?}");
+    assert_eq!(values[0].0, "v(out)");
+    assert!((values[0].1 - 0.9).abs() < 1e-6, "{values:?}");
+    assert!(transcript(&folder).iter().any(|line| line.contains("@@done2@@")));
 }
