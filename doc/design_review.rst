@@ -88,11 +88,10 @@ First review
      - The 1:150 rule is solved at every corner (first solutions 0.614 and
        1.114 V at tt, 0.566 and 1.035 V at ss), and the pair is given to the
        cells as corner parameters.
-     - The rails bench solves the pair at each of eight corners and widens it
-       (R14). signoff runs it at tt, ss and ff on the extracted netlist (rows
-       rails_nfet_ratio, rails_pfet_ratio, rails_vs2_configured and
-       rails_vd2_configured) and at the other five corners (rows
-       skewed_on_off and skewed_noise_margin).
+     - The rails bench solves the pair at each of nine corners under the
+       law of R21. signoff runs it at tt, ss and ff on the extracted netlist
+       (rows rails_*, among them rails_vs2_configured and
+       rails_vd2_configured) and at the other six corners (rows skewed_*).
    * - R6. Skewed and cold corners never judged
      - tt and ss at 100 C pass while fs, sf and ss at -40 C fail, so a library
        judged at tt and ss alone ships cells that give wrong sums at a skewed
@@ -101,10 +100,11 @@ First review
      - Liberty and signoff's model checks run at tt, ss and ff, and our levels
        bench drives every input vector at fs, sf and ss at -40 C as well.
      - The levels bench (``benches/levels/``) drives every input vector of
-       fa_qr_1, cmp42_qr_1 and lsr_1 on the extracted netlists at all eight
+       fa_qr_1, cmp42_qr_1 and lsr_1 on the extracted netlists at all nine
        corners of the rails bench: rows output_levels_* at tt, ss and ff and
-       skewed_levels_* at the other five. The worst buffer level was 1.2e-4%
-       of the inner swing, at sf_cold (``make test`` on 2026-12-20).
+       skewed_levels_* at the other six. The worst buffer level was 0.0031%
+       of the inner swing over the six (the first ``signoff run`` on the
+       law's rails, 2026-12-20).
    * - R7. Too little noise margin on reduced-swing inputs
      - At ss with the fixed offsets, the carry stage switches at 0.725 and
        0.830 V on a 0.28 V input swing. After the 5% output allowance and the
@@ -114,14 +114,14 @@ First review
        13% of the inner swing, from the logic stage's DC transfer, at every
        corner and over mismatch samples.
      - Rows noise_margin_* (30 mismatch samples at tt), corner_margin_* (tt,
-       ss and ff) and skewed_margin_* (the other five corners) for fa_qr_1,
+       ss and ff) and skewed_margin_* (the other six corners) for fa_qr_1,
        cmp42_qr_1 and lsr_1, from the levels bench, and lsr_1_noise_margin.
-       Without mismatch every corner holds 13% (least 12.99991%, fa_qr_1 at
-       sf_cold, listed). Under mismatch the failing case comes back: 13 of 30
-       samples of fa_qr_1 fall below 13% (least 4.53%) and 10 of 30 of
-       cmp42_qr_1 (least 6.74%). Both rows stay in ``signoff/pending`` until
-       the tt rails or the logic-stage sizes are chosen with mismatch in
-       view.
+       On the ratio law's rails 13 of 30 samples of fa_qr_1 fell below 13%
+       (least 4.53%) and 10 of 30 of cmp42_qr_1 (least 6.74%). On the rails
+       of R21, with the guard band of R24, every row held in the first
+       ``signoff run`` (2026-12-20): least sample 22.9% for fa_qr_1 and
+       24.2% for cmp42_qr_1, and least margin 19.0% over the six
+       unconfigured corners.
    * - R8. The X4 and CIN swap was invisible
      - CARRY is the majority of X1 ^ X2 ^ X3, X4 and CIN, so swapping X4 and
        CIN changes no output over all 32 input words. A patch that swaps pin
@@ -253,9 +253,10 @@ were then built to cover them.
        Liberty corner is the slower ss temperature, measured on the final
        rails. With the recomputed ratio of 1:2000 and the drawn sizes, ss at
        -40 C keeps the rule's pair with a 13.7% low margin.
-     - The rails bench at all eight corners (``benches/rails/run.sh``, rows
+     - The rails bench at all nine corners (``benches/rails/run.sh``, rows
        rails_* and skewed_*), and the cold-corner rows cold_wrong_outputs,
-       cold_unmeasured_arcs and slow_corner_cold on the final rails.
+       cold_unmeasured_arcs and slow_corner_cold on the final rails. The
+       widening rule itself was replaced by the floors of R21.
    * - R15. The logic stage is slower than the kit's fa_2
      - fa_qr_1 as first drawn (1 um hvt PMOS, 0.65 um NMOS) has a worst arc
        of 897 ps at 10 fF and 1056 ps at a fanout of four on its widened tt
@@ -282,10 +283,10 @@ were then built to cover them.
        input) shifted together, at least 13% of the swing from its rail, at
        every corner including tt.
      - Rows rails_margin_low, rails_margin_high and skewed_noise_margin, and
-       unit cases of the widening (a margin of exactly 13% passes, one just
-       under moves its rail, and only the short margin's rail moves, in both
-       orders). Over mismatch the levels bench's noise_margin_* rows fail
-       at tt for fa_qr_1 and cmp42_qr_1 (R7), listed in ``signoff/pending``.
+       unit cases of the law's margin floor (a margin of exactly 13% passes,
+       one just short moves its rail, and only the short margin's rail moves,
+       in both orders). Over mismatch the levels bench's noise_margin_* rows
+       hold at tt on the law's rails (R7).
    * - R17. Static current is a large part of the energy
      - At the tt 1:150 rails the schematic of fa_qr_1 draws a mean 0.78 uA
        at rest over the eight vectors (1409 nW from the sizing bench), so at
@@ -333,6 +334,110 @@ were then built to cover them.
      - The characteriser copies the ports' spelling from the schematic into
        every pg_pin, voltage_map and related pin.
      - Open: the characteriser and its read-back test.
+
+Rails law with drive floors
+---------------------------
+
+The cold-corner bench on the ratio law's rails showed fa_qr_1 49 times
+slower at ss, 1.6 V, -40 C than at tt, and the sizing sweep could not bring
+it within twice fa_2's delay. The plan's inner-rails and sizing sections were
+rewritten around three floors and a search of the tt window, and a third
+reading of the rewritten plan, worked with the project's arcs, levels and
+sizing benches, gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21. The window collapses cold and is never placed for delay
+     - With the ratio held as an equality (1:2000 for each device type), the
+       ss, 1.6 V, -40 C pair is 0.572/0.936 V and fa_qr_1's worst arc at
+       10 fF there is 41.5 ns against 0.84 ns at tt, while the kit's fa_2
+       slows 1.9 times over the same corners. At tt the law centres the
+       window (0.516/1.242 V), where the three series hvt PMOS of the sum
+       stage, gated at Vs2, leave fa_qr_1 twice as slow as the kit's fa_2.
+     - high
+     - Three floors at every corner: the ratio (at least 1:2000, never an
+       equality), both shifted margins with a guard band, and four drive
+       currents at least the chosen tt window's, scaled by fa_2's slowdown.
+       Each rail sits at the tightest floor, clamped at the outer rails, and
+       the solver prints which floor binds it. The bench runs at nine
+       corners, ff at 100 C added.
+     - The rails bench at nine corners (``benches/rails/run.sh``, rows
+       rails_* and skewed_*, among them the drive rows and unmet_floors),
+       unit cases of the law (``crates/dicla-char/tests/law.rs``), and the
+       solver's drive currents against single devices in
+       ``benches/rails/test.sh``. Open: the corner-delay bench that measures
+       the arcs on these rails.
+   * - R23. The window search aimed at the wrong adder
+     - A search that keeps the cheapest point no slower than the kit's fa_2
+       at a fanout of four (460 ps) picks a point near 450 ps, while our own
+       fa_2 takes 406 ps there, so the specification's row is missed by
+       design, with no room left for extraction.
+     - high
+     - The search judges each point against the fastest of our fa_2, fa_2 at
+       the kit's drive and the kit's fa_2, with a margin taken from the drawn
+       fa_qr_1's extracted-over-schematic delay.
+     - The window search table in ``doc/inner_rails.rst``
+       (``benches/sizing/search.sh`` and ``dicla sizing``), and unit cases of
+       the pick with unequal delays and energies in both orders.
+   * - R24. Mismatch sampled where the margin no longer binds
+     - signoff samples mismatch at tt only. On the wider window the tt
+       margins have room, while at ff, 1.95 V, -40 C the floor binds at 13%
+       of the swing, so a tt sample's shift of about 80 mV would go unseen
+       where it matters.
+     - high
+     - The margin floor carries a guard band in volts, the worst shift of
+       the binding unity-gain point over the 30 tt samples plus the step
+       from schematic to extracted netlist, applied at every corner.
+     - The guard band in ``benches/rails/run.sh`` with its measurement in
+       ``doc/inner_rails.rst``, the figure margin_floor_mv at every corner,
+       and the rows rails_unmet_floors and skewed_unmet_floors.
+   * - R25. The CI table had no line for the corner-delay bench
+     - The planned stages summed to 55.5 minutes before a corner-delay bench
+       of about 238 transients a corner at nine corners was added.
+     - medium
+     - The corner-delay bench replaces the cold-corner bench and gets its own
+       line, and each step that adds a stage times a whole run on two cores.
+     - Open: the corner-delay bench. The ninth corner of the rails and levels
+       benches is in CI's printed stage times.
+   * - R26. The slow corner becomes a near tie
+     - Once the drive floor holds at both ss temperatures, the pull-up
+       currents are equal by construction, so a row that wants the cold arc
+       at least as slow as the hot one can flip with any redraw and rename
+       the slow Liberty.
+     - medium
+     - The slow corner is ss, 1.6 V, -40 C by rule, and the corner-delay
+       bench holds ss at 100 C to no more than 5% slower than it.
+     - signoff's ss corner is configured at -40 C. Open: the corner-delay
+       bench's hot-over-cold row, which replaces slow_corner_cold.
+   * - R27. The regulator cannot servo the margin floor
+     - At sf, -40 C the margin floor, not the ratio, set Vs2 under the old
+       law. A regulator holding ratio or current replicas alone would sit
+       elsewhere, and a series pass device cannot hold a rail at an outer
+       rail while it carries the buffer current.
+     - medium
+     - The rails bench lists the corners where the margin floor binds, and
+       reports a floor that fails at a clamp with the rail at Vs1 or Vd1,
+       as a statement about ideal rails only.
+     - The line "the margin floor binds at" of every multi-corner run, the
+       UNMET lines, and the rows rails_unmet_floors and skewed_unmet_floors.
+   * - R28. At a fanout of four, equal delay may cost the whole saving
+     - At a fanout of four the logic stage, the same mirror as fa_2's,
+       dominates, so only a nearly full swing reaches fa_2's delay, and a
+       search told to meet that delay at least energy picks a window with
+       little or no saving.
+     - medium
+     - Where no window meets the delay, the chosen window is the fastest
+       whose energy at a fanout of four is still below our fa_2's, and the
+       delay miss is listed with both figures.
+     - The fallback of ``dicla sizing`` with its unit cases, and the window
+       search table. Open: the energy study's equal-delay ratios.
 
 Found by the checks
 -------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# lsr_1 on the final rails of fa_qr_1: input noise margins and output levels at eight corners
-# usage: benches/lsr_1/run.sh [CORNER ...]                 (default: all eight)
+# lsr_1 on the final rails of fa_qr_1: input noise margins and output levels at nine corners
+# usage: benches/lsr_1/run.sh [CORNER ...]                 (default: all nine)
 #        benches/lsr_1/run.sh --summary FOLDER [CORNER ...]  (figures from the logs of an earlier run)
 set -u
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Hand check of the energy bench: extra load charge on each output rail against C V
-# usage: [JOBS=N] benches/sizing/check.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
+# usage: [JOBS=N] [CORNER=tt] benches/sizing/check.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
 set -u
 . "$(dirname "$0")/common.sh"
 
@@ -23,7 +23,7 @@ read -r rises falls < <(awk '{ carry = $2 + $3 + $4 >= 2; total = ($2 + $3 + $4)
     END { print rises + 0, falls + 0 }' "$out/vectors.txt")
 case $cell in
     fa_qr_1) high_rail=Vd2 low_rail=Vs2 swing=$(awk -v low="$low" -v high="$high" 'BEGIN { print high - low }') ;;
-    fa_2 | sky130_fd_sc_hd__fa_2) high_rail=Vd1 low_rail=Vs1 swing=1.8 ;;
+    fa_2 | sky130_fd_sc_hd__fa_2) high_rail=Vd1 low_rail=Vs1 swing=$vdd ;;
 esac
 echo "output edges: $rises rising, $falls falling, swing $swing V"
 

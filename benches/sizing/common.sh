@@ -1,13 +1,16 @@
 # Argument checks and run folders shared by measure.sh and check.sh; sourced, never run
-# usage inside a script: . common.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
+# usage inside a script: [JOBS=N] [LOADS="10f fo4"] [CORNER=tt] . common.sh OUT_DIR CELL NETLIST VS2 VD2 [NAME=VALUE ...]
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 arcs=$(cd "$here/../arcs" && pwd)
+. "$here/../corners.sh" || exit 1
 status=0
 operations=100
 period=10e-9
 number='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
 parallel=${JOBS:-2}
+corner=${CORNER:-tt}
+read -r -a loads <<< "${LOADS-10f fo4}"
 
 fail() {
     echo "ERROR $*"
@@ -36,9 +39,28 @@ if [[ ! $parallel =~ ^[1-9][0-9]*$ ]]; then
     echo "ERROR JOBS=$parallel is not a positive count of ngspice runs"
     exit 2
 fi
+
+# corner and loads
+setting=$(corner_of "$corner" 2>&1) || { echo "$setting"; exit 2; }
+read -r process vdd temp <<< "$setting"
+[ ${#loads[@]} -gt 0 ] || { echo "ERROR LOADS is empty"; exit 2; }
+for load in "${loads[@]}"; do
+    if [[ ! $load =~ ^(fo4|[1-9][0-9]*f)$ ]]; then
+        echo "ERROR load $load is neither fo4 nor a whole number of fF such as 58f"
+        exit 2
+    fi
+    if [ "$(printf '%s\n' "${loads[@]}" | grep -c -x "$load")" -gt 1 ]; then
+        echo "ERROR load $load is listed twice"
+        exit 2
+    fi
+done
 [ -f "$netlist" ] || { echo "ERROR $netlist not found"; exit 1; }
 if [[ ! $low =~ $number || ! $high =~ $number ]] || ! awk -v low="$low" -v high="$high" 'BEGIN { exit !(low + 0 < high + 0) }'; then
     echo "ERROR input levels $low and $high are not two numbers, low before high"
+    exit 2
+fi
+if ! awk -v low="$low" -v high="$high" -v vdd="$vdd" 'BEGIN { exit !(low + 0 >= 0 && high + 0 <= vdd + 0) }'; then
+    echo "ERROR input levels $low and $high lie outside 0 to $vdd V, the rails of corner $corner"
     exit 2
 fi
 for size in "${sizes[@]}"; do
@@ -111,9 +133,9 @@ setup() {
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
     {
         # $PDK_ROOT stays literal here, ngspice expands it
-        echo '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt'
-        echo '.temp 25'
-        echo ".param vdd=1.8 vs2=$low vd2=$high window=20n operations=$operations period=$period"
+        echo '.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice '"$process"
+        echo ".temp $temp"
+        echo ".param vdd=$vdd vs2=$low vd2=$high window=20n operations=$operations period=$period"
         [ "$3" != fo4 ] && echo ".param cload=$3"
         for size in "${sizes[@]}"; do echo ".param $size"; done
     } > "$folder/corner.spice"

@@ -1,10 +1,17 @@
 // The levels bench's cell list, benches/levels/cells.toml
 
-use crate::levels::{fail, identifier, read, LevelsError};
+use crate::error::{fail, read, LevelsError};
 use serde::Deserialize;
 use std::collections::{BTreeMap, HashSet};
 use std::path::Path;
 use toml::Spanned;
+
+/// A letter or underscore, then letters, digits and underscores
+pub(crate) fn identifier(text: &str) -> bool {
+    let mut chars = text.chars();
+    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
 
 #[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -54,7 +61,6 @@ struct Entry {
     nodes: Spanned<Vec<String>>,
     outputs: Spanned<BTreeMap<String, Swing>>,
 }
-
 
 fn line_of(text: &str, offset: usize) -> usize {
     text[..offset.min(text.len())].matches('\n').count() + 1

@@ -7,13 +7,15 @@ pub struct Corner {
     pub temp: f64,
 }
 
-/// The eight corners of the rails bench, hot and cold for every slow or
-/// skewed process because reduced-swing logic can fail at either end.
-pub const CORNERS: [(&str, &str, f64, f64); 8] = [
+/// The nine corners of the rails bench, hot and cold for every process but
+/// tt, because reduced-swing logic can fail at either end; ff at 100 C is the
+/// leakiest.
+pub const CORNERS: [(&str, &str, f64, f64); 9] = [
     ("tt", "tt", 1.8, 25.0),
     ("ss_hot", "ss", 1.6, 100.0),
     ("ss_cold", "ss", 1.6, -40.0),
     ("ff", "ff", 1.95, -40.0),
+    ("ff_hot", "ff", 1.95, 100.0),
     ("fs_hot", "fs", 1.6, 100.0),
     ("fs_cold", "fs", 1.6, -40.0),
     ("sf_hot", "sf", 1.6, 100.0),
@@ -45,6 +47,15 @@ impl Corner {
                 format!("unknown corner '{name}' (one of {})", known.join(", "))
             })?;
         Corner::new(name, process, *vdd, *temp)
+    }
+
+    /// The name among CORNERS of a corner with the same process, supply and
+    /// temperature
+    pub fn known(&self) -> Option<&'static str> {
+        CORNERS
+            .iter()
+            .find(|c| c.1 == self.process && (c.2 - self.vdd).abs() < 1e-9 && (c.3 - self.temp).abs() < 1e-9)
+            .map(|c| c.0)
     }
 
     /// Model, temperature and supply lines for a deck.

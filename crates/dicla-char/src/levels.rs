@@ -2,51 +2,13 @@
 
 use crate::cells::Swing;
 use crate::margins::{self, Axis, Margins, Ramp, Side, Steps, Transfer};
-use crate::rails::RailsError;
-use crate::spice::{Session, SpiceError, Table};
+pub use crate::error::LevelsError;
+use crate::error::{fail, read};
+use crate::spice::{Session, Table};
 use crate::testbench::{param_names, Bench, Rails};
 use crate::verilog::{bits, vector_name};
-use std::fmt;
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::time::Instant;
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct LevelsError(pub String);
-
-impl fmt::Display for LevelsError {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for LevelsError {}
-
-impl From<SpiceError> for LevelsError {
-    fn from(error: SpiceError) -> LevelsError {
-        LevelsError(error.0)
-    }
-}
-
-impl From<RailsError> for LevelsError {
-    fn from(error: RailsError) -> LevelsError {
-        LevelsError(error.0)
-    }
-}
-
-pub(crate) fn fail<T>(message: String) -> Result<T, LevelsError> {
-    Err(LevelsError(message))
-}
-
-/// A letter or underscore, then letters, digits and underscores
-pub(crate) fn identifier(text: &str) -> bool {
-    let mut chars = text.chars();
-    chars.next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
-        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
-}
-
-pub(crate) fn read(path: &Path) -> Result<String, LevelsError> {
-    std::fs::read_to_string(path).map_err(|e| LevelsError(format!("{}: {e}", path.display())))
-}
 
 // ---------------------------------------------------------------------------
 // Output levels
@@ -238,10 +200,13 @@ impl Direction {
     }
 }
 
-/// Relative tolerance of the ramps. A transient point starts from the one
-/// before and stops within reltol of it, which at the default 1e-3 left the
-/// stage nodes up to 50 uV off the DC solution, so we tighten it for ramps.
-const RAMP_RELTOL: &str = "1e-5";
+/// Options of the ramps. A transient point starts from the one before and
+/// stops within reltol of it, which at the default 1e-3 left the stage nodes
+/// up to 50 uV off the DC solution, so we tighten it for ramps. Gear
+/// integration replaces the trapezoidal rule, whose ringing at a steep
+/// transition held one mismatch sample of cmp42_qr_1 at tt to nanosecond
+/// steps for over ten minutes.
+const RAMP_OPTIONS: &str = "reltol=1e-5 method=gear";
 
 struct Run<'a> {
     session: Session,
@@ -273,7 +238,7 @@ impl Run<'_> {
     }
 
     fn tighten(&mut self) -> Result<(), LevelsError> {
-        self.session.run(&[&format!("option reltol={RAMP_RELTOL}")])?;
+        self.session.run(&[&format!("option {RAMP_OPTIONS}")])?;
         Ok(())
     }
 

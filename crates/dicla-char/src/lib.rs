@@ -3,13 +3,16 @@
 
 pub mod cells;
 pub mod corner;
+pub mod error;
 pub mod figures;
+pub mod law;
 pub mod levels;
 pub mod margins;
 pub mod rails;
 pub mod sizing;
 pub mod spice;
 pub mod sweep;
+pub mod targets;
 pub mod testbench;
 pub mod verilog;
 

@@ -1,6 +1,6 @@
 // Unity-gain points of the logic stage, coarse ramps first and fine ones after
 
-use crate::levels::{fail, LevelsError};
+use crate::error::{fail, LevelsError};
 use crate::rails;
 use crate::spice::Table;
 

@@ -1,25 +1,5 @@
-use std::fmt;
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct RailsError(pub String);
-
-impl fmt::Display for RailsError {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for RailsError {}
-
-impl From<crate::spice::SpiceError> for RailsError {
-    fn from(error: crate::spice::SpiceError) -> RailsError {
-        RailsError(error.0)
-    }
-}
-
-fn fail<T>(message: String) -> Result<T, RailsError> {
-    Err(RailsError(message))
-}
+pub use crate::error::RailsError;
+use crate::error::fail;
 
 /// Drain current of one device type against |Vgs|, per um of width, with
 /// |Vds| = vdd.
@@ -91,6 +71,14 @@ impl Curve {
         let t = (current.ln() - low) / (high - low);
         Ok(self.volts[k - 1] + t * (self.volts[k] - self.volts[k - 1]))
     }
+
+    /// The |Vgs| that gives `current`, or None when the sweep ends below it.
+    pub fn reach(&self, current: f64) -> Result<Option<f64>, RailsError> {
+        if current > self.amps[self.amps.len() - 1] {
+            return Ok(None);
+        }
+        self.crossing(current).map(Some)
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -104,8 +92,8 @@ impl Pair {
         self.vd2 - self.vs2
     }
 
-    /// The pair on the 0.1 mV grid, each rail rounded outward, so that both
-    /// ratios stay at or above those of the exact pair.
+    /// The pair on the 0.1 mV grid, each rail rounded outward, so that every
+    /// floor met by the exact pair stays met.
     pub fn outward(&self) -> Pair {
         Pair { vs2: grid_down(self.vs2), vd2: grid_up(self.vd2) }
     }
@@ -218,97 +206,14 @@ impl Margins {
     }
 }
 
-/// A margin of exactly the target passes; rounding in the last bits of a
-/// share must not fail it.
-pub fn meets(share: f64, target: f64) -> bool {
-    share >= target - 1e-12
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Widening {
-    pub rule: Pair,
-    pub pair: Pair,
-    pub margins: Margins,
-    pub rounds: usize,
-    pub moved_vs2: bool,
-    pub moved_vd2: bool,
-    /// every pair measured, with its low and high margins as shares
-    pub history: Vec<(Pair, f64, f64)>,
-}
-
-/// Rails are placed on a 0.1 mV grid, outward, and a pair is settled when
-/// the next proposal lies within 0.5 mV of it.
+/// Rails are placed on a 0.1 mV grid.
 const GRID: f64 = 1e-4;
-const SETTLED: f64 = 5e-4;
 
 // A value already on the grid stays there despite its last bits.
-fn grid_down(volts: f64) -> f64 {
+pub(crate) fn grid_down(volts: f64) -> f64 {
     (volts / GRID + 1e-6).floor() * GRID
 }
 
-fn grid_up(volts: f64) -> f64 {
+pub(crate) fn grid_up(volts: f64) -> f64 {
     (volts / GRID - 1e-6).ceil() * GRID
-}
-const ROUNDS: usize = 24;
-
-/// The next pair to measure. A short margin moves its own rail to where it
-/// would meet the target: the low margin's unity-gain point moves only with
-/// Vd2 and the high one's only with Vs2, so the low margin sets Vs2 and the
-/// high margin Vd2. A margin with room lets its rail come back toward the
-/// rule's pair, never past it, because a rail moved while the other margin
-/// was far off can overshoot.
-pub fn step(pair: Pair, margins: &Margins, target: f64, rule: Pair) -> Pair {
-    let vs2 = grid_down((margins.vil - target * pair.vd2) / (1.0 - target));
-    let vd2 = grid_up((margins.vih - target * pair.vs2) / (1.0 - target));
-    Pair { vs2: vs2.min(rule.vs2), vd2: vd2.max(rule.vd2) }
-}
-
-/// Widens `rule`, first rounded outward to the grid, until both margins
-/// reach `target` of the swing, measuring the stage again at every proposal,
-/// because moving one rail changes the swing and the other margin's
-/// unity-gain point.
-pub fn widen(
-    rule: Pair,
-    vdd: f64,
-    target: f64,
-    mut measure: impl FnMut(Pair) -> Result<Margins, RailsError>,
-) -> Result<Widening, RailsError> {
-    if !(target > 0.0 && target < 0.5) {
-        return fail(format!("margin target {target} must lie between 0 and one half of the swing"));
-    }
-    let start = rule.outward();
-    let mut pair = start;
-    let mut history = Vec::new();
-    for round in 1..=ROUNDS {
-        let margins = measure(pair)?;
-        let (low, high) = (margins.low_share(pair), margins.high_share(pair));
-        history.push((pair, low, high));
-        // a proposal past Vs1 or Vd1 is measured at the outer rail, because
-        // a first proposal from a stage that does not restore can overshoot
-        let mut next = step(pair, &margins, target, start);
-        next.vs2 = next.vs2.max(0.0);
-        next.vd2 = next.vd2.min(vdd);
-        let settled = (next.vs2 - pair.vs2).abs() < SETTLED && (next.vd2 - pair.vd2).abs() < SETTLED;
-        let met = (meets(low, target), meets(high, target));
-        if settled && met.0 && met.1 {
-            let (moved_vs2, moved_vd2) = (pair.vs2 != start.vs2, pair.vd2 != start.vd2);
-            return Ok(Widening { rule, pair, margins, rounds: round, moved_vs2, moved_vd2, history });
-        }
-        // a short margin always moves its rail, unless the rail is at Vs1 or Vd1
-        let stuck = next == pair;
-        if stuck && !met.0 {
-            return fail(format!(
-                "the low margin is {:.1}% with Vs2 at {:.4} V and cannot reach {:.1}% above Vs1 (unity gain at {:.4} V, vector {})",
-                100.0 * low, pair.vs2, 100.0 * target, margins.vil, margins.low_vector
-            ));
-        }
-        if stuck && !met.1 {
-            return fail(format!(
-                "the high margin is {:.1}% with Vd2 at {:.4} V and cannot reach {:.1}% below Vd1 (unity gain at {:.4} V, vector {})",
-                100.0 * high, pair.vd2, 100.0 * target, margins.vih, margins.high_vector
-            ));
-        }
-        pair = next;
-    }
-    fail(format!("the margins did not settle in {ROUNDS} rounds, last pair {:.4} and {:.4} V", pair.vs2, pair.vd2))
 }

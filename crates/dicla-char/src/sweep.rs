@@ -1,5 +1,6 @@
 use crate::corner::Corner;
-use crate::rails::{self, Curve, Margins, Pair, RailsError, Widening, Widths};
+use crate::law::{self, Devices, Drive, Floors, Law};
+use crate::rails::{self, Curve, Margins, Pair, RailsError, Widths};
 use crate::spice::{Session, Table};
 use std::path::{Path, PathBuf};
 
@@ -21,21 +22,24 @@ pub struct Setup {
     /// a deck header to use in place of the corner's own .lib line
     pub header: Option<String>,
     pub pdk_root: String,
-    pub ratio: f64,
-    pub target: f64,
+    pub floors: Floors,
+    /// fa_2's worst arc at tt over that at this corner, which scaled the drive targets
+    pub scale: f64,
     pub folder: PathBuf,
 }
 
 #[derive(Debug, Clone)]
 pub struct Solution {
     pub corner: Corner,
-    pub ratio: f64,
-    pub widening: Widening,
+    pub floors: Floors,
+    pub scale: f64,
+    pub law: Law,
     pub on_off: (f64, f64),
-    pub rule_on_off: (f64, f64),
     pub fight: (f64, f64),
-    /// per um at the final pair: nfet on and off, hvt pfet on and off
-    pub currents: [f64; 4],
+    /// per um at the final pair: nfet and hvt pfet off
+    pub leakage: (f64, f64),
+    /// per um at the final pair, in the order of Drive::ALL
+    pub drive: [f64; 4],
     pub sweeps: usize,
 }
 
@@ -70,14 +74,16 @@ fn deck(setup: &Setup, stage: &Stage) -> Result<String, RailsError> {
 .param vdd={vdd}
 {params}.include {netlist}
 
-* one gate source: nfet Vgs = v, hvt pfet |Vgs| = v, |Vds| = vdd
+* one gate source: nfet Vgs = v, both pfets |Vgs| = v, |Vds| = vdd
 Vsupply supply 0 {vdd}
 Vgate gn 0 0
 Egate gp 0 supply gn 1
 Vndrain dn 0 {vdd}
 Vpdrain dp 0 0
+Vbdrain db 0 0
 XMN dn gn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XMP dp gp supply supply sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+XMB db gp supply supply sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * logic stage: each input takes the low or the high level by its select
 Vd1 vd1 0 {vdd}
@@ -118,13 +124,17 @@ impl Bench<'_> {
         Ok(table)
     }
 
-    fn devices(&mut self) -> Result<(Curve, Curve), RailsError> {
+    fn devices(&mut self) -> Result<Devices, RailsError> {
         let sweep = format!("dc vgate 0 {} {DEVICE_STEP}", self.vdd);
-        let table = self.table("devices", &sweep, &["i(vndrain)".into(), "i(vpdrain)".into()])?;
+        let probes: Vec<String> = ["i(vndrain)", "i(vpdrain)", "i(vbdrain)"].map(String::from).to_vec();
+        let table = self.table("devices", &sweep, &probes)?;
         let volts = table.sweep(0.0, self.vdd, DEVICE_STEP)?.to_vec();
         let nfet: Vec<f64> = table.column("i(vndrain)")?.iter().map(|i| -i).collect();
-        let pfet = table.column("i(vpdrain)")?.to_vec();
-        Ok((Curve::new("nfet_01v8", volts.clone(), nfet)?, Curve::new("pfet_01v8_hvt", volts, pfet)?))
+        Ok(Devices {
+            nfet: Curve::new("nfet_01v8", volts.clone(), nfet)?,
+            hvt: Curve::new("pfet_01v8_hvt", volts.clone(), table.column("i(vpdrain)")?.to_vec())?,
+            pfet: Curve::new("pfet_01v8", volts, table.column("i(vbdrain)")?.to_vec())?,
+        })
     }
 
     fn select(&mut self, vector: &str) -> Result<(), RailsError> {
@@ -198,12 +208,15 @@ impl Bench<'_> {
 
     /// Drain currents at the final pair from operating points, a second
     /// simulation beside the interpolated sweep.
-    fn check_currents(&mut self, nfet: &Curve, pfet: &Curve, pair: Pair) -> Result<(), RailsError> {
+    fn check_currents(&mut self, devices: &Devices, pair: Pair) -> Result<(), RailsError> {
+        let (nfet, hvt, pfet) = (&devices.nfet, &devices.hvt, &devices.pfet);
         let points = [
             ("nfet_01v8", pair.vs2, "-i(vndrain)", nfet),
             ("nfet_01v8", pair.vd2, "-i(vndrain)", nfet),
-            ("pfet_01v8_hvt", self.vdd - pair.vd2, "i(vpdrain)", pfet),
-            ("pfet_01v8_hvt", self.vdd - pair.vs2, "i(vpdrain)", pfet),
+            ("nfet_01v8", self.vdd - pair.vs2, "-i(vndrain)", nfet),
+            ("pfet_01v8_hvt", self.vdd - pair.vd2, "i(vpdrain)", hvt),
+            ("pfet_01v8_hvt", self.vdd - pair.vs2, "i(vpdrain)", hvt),
+            ("pfet_01v8", pair.vd2, "i(vbdrain)", pfet),
         ];
         for (device, volts, probe, curve) in points {
             let lines = self.session.run(&[&format!("alter vgate dc = {volts:.6}"), "op", &format!("print {probe}")])?;
@@ -225,8 +238,8 @@ impl Bench<'_> {
     /// The binding unity-gain points again, on a four times finer step over
     /// 40 mV around each. A point on the first step of that window means the
     /// slope was already one where the window starts, which also fails.
-    fn check_unity(&mut self, widening: &Widening) -> Result<(), RailsError> {
-        let (pair, margins) = (widening.pair, &widening.margins);
+    fn check_unity(&mut self, law: &Law) -> Result<(), RailsError> {
+        let (pair, margins) = (law.pair, &law.margins);
         let fine = TRANSFER_STEP / 4.0;
         let runs = [
             (margins.low_vector.clone(), pair.vd2, margins.vil, false),
@@ -247,8 +260,8 @@ impl Bench<'_> {
     }
 }
 
-/// Solves the rule's pair at one corner, widens it until the logic stage's
-/// shifted noise margins reach the target, and reports both pairs.
+/// Solves the rails law at one corner and checks the solution with
+/// operating points and a finer transfer.
 pub fn solve(setup: &Setup, stage: &Stage) -> Result<Solution, RailsError> {
     let folder = &setup.folder;
     std::fs::create_dir_all(folder).map_err(|e| RailsError(format!("{}: {e}", folder.display())))?;
@@ -258,13 +271,12 @@ pub fn solve(setup: &Setup, stage: &Stage) -> Result<Solution, RailsError> {
     let vdd = setup.corner.vdd;
     let mut bench = Bench { session, stage, vdd, sweeps: 0 };
 
-    let (nfet, pfet) = bench.devices()?;
-    let rule = rails::solve_pair(&nfet, &pfet, vdd, setup.ratio)?;
+    let devices = bench.devices()?;
     // a unity-gain point moves only with the other rail, so it is swept
     // again only when that rail has moved
     let mut low: Option<(f64, (f64, String))> = None;
     let mut high: Option<(f64, (f64, String))> = None;
-    let widening = rails::widen(rule, vdd, setup.target, |pair: Pair| {
+    let law = law::solve(&devices, vdd, &setup.floors, |pair: Pair| {
         if low.as_ref().is_none_or(|(vd2, _)| *vd2 != pair.vd2) {
             low = Some((pair.vd2, bench.vil(pair.vd2)?));
         }
@@ -275,18 +287,23 @@ pub fn solve(setup: &Setup, stage: &Stage) -> Result<Solution, RailsError> {
         let (vih, high_vector) = high.clone().expect("swept").1;
         Ok(Margins { vil, vih, low_vector, high_vector })
     })?;
-    let pair = widening.pair;
-    bench.check_currents(&nfet, &pfet, pair)?;
-    bench.check_unity(&widening)?;
+    let pair = law.pair;
+    bench.check_currents(&devices, pair)?;
+    bench.check_unity(&law)?;
     write(&folder.join(FINAL_DECK), &final_deck(&header(setup), pair))?;
+    let mut drive = [0.0; 4];
+    for (value, kind) in drive.iter_mut().zip(Drive::ALL) {
+        *value = devices.current(kind, vdd, pair)?;
+    }
     Ok(Solution {
         corner: setup.corner.clone(),
-        ratio: setup.ratio,
-        on_off: rails::on_off(&nfet, &pfet, vdd, pair)?,
-        rule_on_off: rails::on_off(&nfet, &pfet, vdd, rule)?,
-        fight: rails::fight(&nfet, &pfet, vdd, pair, stage.widths)?,
-        currents: [nfet.at(pair.vd2)?, nfet.at(pair.vs2)?, pfet.at(vdd - pair.vs2)?, pfet.at(vdd - pair.vd2)?],
-        widening,
+        floors: setup.floors,
+        scale: setup.scale,
+        on_off: devices.on_off(vdd, pair)?,
+        fight: rails::fight(&devices.nfet, &devices.hvt, vdd, pair, stage.widths)?,
+        leakage: (devices.nfet.at(pair.vs2)?, devices.hvt.at(vdd - pair.vd2)?),
+        drive,
+        law,
         sweeps: bench.sweeps,
     })
 }
@@ -296,33 +313,49 @@ fn write(path: &Path, text: &str) -> Result<(), RailsError> {
 }
 
 impl Solution {
+    /// Each drive current over its target, in the order of Drive::ALL
+    pub fn over_target(&self) -> Option<[f64; 4]> {
+        let targets = self.floors.targets?;
+        let mut ratios = self.drive;
+        for (ratio, kind) in ratios.iter_mut().zip(Drive::ALL) {
+            *ratio /= targets.get(kind);
+        }
+        Some(ratios)
+    }
+
     /// Figures as "name = value" lines, each name followed by `suffix`.
     pub fn figures(&self, suffix: &str) -> Vec<(String, f64)> {
-        let w = &self.widening;
-        let margins = (100.0 * w.margins.low_share(w.pair), 100.0 * w.margins.high_share(w.pair));
-        [
-            ("vs2_rule", w.rule.vs2),
-            ("vd2_rule", w.rule.vd2),
-            ("nfet_on_off_rule", self.rule_on_off.0),
-            ("pfet_on_off_rule", self.rule_on_off.1),
-            ("vs2", w.pair.vs2),
-            ("vd2", w.pair.vd2),
-            ("swing", w.pair.swing()),
-            ("nfet_on_off", self.on_off.0),
-            ("pfet_on_off", self.on_off.1),
-            ("noise_margin_low_pct", margins.0),
-            ("noise_margin_high_pct", margins.1),
-            ("fight_up", self.fight.0),
-            ("fight_down", self.fight.1),
-            ("nfet_on_ua", 1e6 * self.currents[0]),
-            ("nfet_off_ua", 1e6 * self.currents[1]),
-            ("pfet_on_ua", 1e6 * self.currents[2]),
-            ("pfet_off_ua", 1e6 * self.currents[3]),
-            ("vs2_widened_mv", 1e3 * (w.rule.vs2 - w.pair.vs2)),
-            ("vd2_widened_mv", 1e3 * (w.pair.vd2 - w.rule.vd2)),
-        ]
-        .iter()
-        .map(|(name, value)| (format!("{name}{suffix}"), *value))
-        .collect()
+        let law = &self.law;
+        let pair = law.pair;
+        let margins = &law.margins;
+        let mut figures = vec![
+            ("vs2_ratio".to_string(), law.ratio_pair.vs2),
+            ("vd2_ratio".to_string(), law.ratio_pair.vd2),
+            ("vs2".to_string(), pair.vs2),
+            ("vd2".to_string(), pair.vd2),
+            ("swing".to_string(), pair.swing()),
+            ("nfet_on_off".to_string(), self.on_off.0),
+            ("pfet_on_off".to_string(), self.on_off.1),
+            ("noise_margin_low_pct".to_string(), 100.0 * margins.low_share(pair)),
+            ("noise_margin_high_pct".to_string(), 100.0 * margins.high_share(pair)),
+            ("noise_margin_low_mv".to_string(), 1e3 * (margins.vil - pair.vs2)),
+            ("noise_margin_high_mv".to_string(), 1e3 * (pair.vd2 - margins.vih)),
+            ("margin_floor_mv".to_string(), 1e3 * (self.floors.margin * pair.swing() + self.floors.guard)),
+            ("fight_up".to_string(), self.fight.0),
+            ("fight_down".to_string(), self.fight.1),
+            ("nfet_off_ua".to_string(), 1e6 * self.leakage.0),
+            ("pfet_off_ua".to_string(), 1e6 * self.leakage.1),
+        ];
+        for (kind, amps) in Drive::ALL.iter().zip(self.drive) {
+            figures.push((format!("{}_ua", kind.name()), 1e6 * amps));
+        }
+        if let (Some(targets), Some(ratios)) = (self.floors.targets, self.over_target()) {
+            for (kind, ratio) in Drive::ALL.iter().zip(ratios) {
+                figures.push((format!("{}_target_ua", kind.name()), 1e6 * targets.get(*kind)));
+                figures.push((format!("{}_over_target", kind.name()), ratio));
+            }
+        }
+        figures.push(("unmet_floors".to_string(), law.unmet.len() as f64));
+        figures.into_iter().map(|(name, value)| (format!("{name}{suffix}"), value)).collect()
     }
 }

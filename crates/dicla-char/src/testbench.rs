@@ -1,7 +1,7 @@
 // The levels bench's testbench: one cell wired to ideal rails and vector-driven inputs
 
-use crate::cells::{Cell, Swing};
-use crate::levels::{fail, identifier, read, LevelsError};
+use crate::cells::{identifier, Cell, Swing};
+use crate::error::{fail, read, LevelsError};
 use crate::verilog::{bits, Model};
 use std::collections::HashSet;
 use std::path::{Path, PathBuf};

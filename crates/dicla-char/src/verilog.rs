@@ -1,6 +1,6 @@
 // Reader of a cell's Verilog model, for the expected outputs of every vector
 
-use crate::levels::{fail, read, LevelsError};
+use crate::error::{fail, read, LevelsError};
 use std::collections::{HashMap, HashSet};
 use std::path::Path;
 

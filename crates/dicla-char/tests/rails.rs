@@ -1,4 +1,4 @@
-use dicla_char::rails::{self, Curve, Margins, Pair, RailsError, Widths};
+use dicla_char::rails::{self, Curve, Pair, Widths};
 
 // ln I = ln(1 pA) + 30 v - 8 v^2, which rises up to 1.875 V; with the same
 // curve for both types the 1:R pair is centred on vdd / 2 and its swing is
@@ -8,10 +8,6 @@ fn curve(name: &str, end: f64) -> Curve {
     let volts: Vec<f64> = (0..=steps).map(|i| i as f64 * 1e-3).collect();
     let amps = volts.iter().map(|v| (1e-12f64.ln() + 30.0 * v - 8.0 * v * v).exp()).collect();
     Curve::new(name, volts, amps).unwrap()
-}
-
-fn margins(vil: f64, vih: f64) -> Margins {
-    Margins { vil, vih, low_vector: "000".into(), high_vector: "111".into() }
 }
 
 #[test]
@@ -37,6 +33,15 @@ fn crossing_just_past_the_floor_fails() {
     assert!(c.crossing(floor * (1.0 + 1e-6)).is_ok());
     let error = c.crossing(floor * (1.0 - 1e-6)).unwrap_err();
     assert!(error.0.contains("leakage floor"), "{error}");
+}
+
+#[test]
+fn reach_past_the_top_is_none() {
+    let c = curve("n", 1.8);
+    let top = c.at(1.8).unwrap();
+    assert!(c.reach(top * (1.0 - 1e-9)).unwrap().is_some());
+    assert_eq!(c.reach(top * (1.0 + 1e-6)).unwrap(), None);
+    assert!(c.reach(1e-13).is_err());
 }
 
 #[test]
@@ -134,121 +139,6 @@ fn unity_gain_missing_or_garbled_fails() {
     let (_, y) = transfer(0.8, 10.0, false);
     assert!(rails::unity_gain_rising(&x[..100], &[&y]).is_err());
     assert!(rails::unity_gain_rising(&x, &[]).is_err());
-}
-
-fn fixed(vil: f64, vih: f64) -> impl FnMut(Pair) -> Result<Margins, RailsError> {
-    move |_| Ok(margins(vil, vih))
-}
-
-const RULE: Pair = Pair { vs2: 0.6, vd2: 1.0 };
-
-#[test]
-fn margins_met_at_the_rule_leave_it() {
-    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.7, 0.9)).unwrap();
-    assert_eq!(widening.pair, RULE);
-    assert_eq!((widening.moved_vs2, widening.moved_vd2, widening.rounds), (false, false, 1));
-}
-
-#[test]
-fn exactly_thirteen_percent_passes_and_just_under_widens() {
-    let vil = RULE.vs2 + 0.13 * RULE.swing();
-    let vih = RULE.vd2 - 0.13 * RULE.swing();
-    let widening = rails::widen(RULE, 1.8, 0.13, fixed(vil, vih)).unwrap();
-    assert_eq!(widening.pair, RULE);
-    assert!(rails::meets(0.13, 0.13));
-    assert!(!rails::meets(0.1299, 0.13));
-
-    // a wider swing lowers the other margin's share, so that one has room here
-    let widening = rails::widen(RULE, 1.8, 0.13, fixed(vil - 1e-5, 0.9)).unwrap();
-    assert!(widening.moved_vs2 && !widening.moved_vd2);
-    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.7, vih + 1e-5)).unwrap();
-    assert!(widening.moved_vd2 && !widening.moved_vs2);
-}
-
-#[test]
-fn widening_moves_the_rail_of_the_binding_margin() {
-    // low margin 7.5%, high margin 25%: only Vs2 moves
-    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.63, 0.9)).unwrap();
-    assert!(widening.moved_vs2 && !widening.moved_vd2);
-    assert_eq!(widening.pair.vd2, RULE.vd2);
-    assert!(widening.pair.vs2 < RULE.vs2);
-    assert!(rails::meets(widening.margins.low_share(widening.pair), 0.13));
-    assert!((widening.margins.low_share(widening.pair) - 0.13).abs() < 1e-3);
-
-    // the other order: high margin 7.5%, low margin 25%: only Vd2 moves
-    let widening = rails::widen(RULE, 1.8, 0.13, fixed(0.7, 0.97)).unwrap();
-    assert!(widening.moved_vd2 && !widening.moved_vs2);
-    assert_eq!(widening.pair.vs2, RULE.vs2);
-    assert!(widening.pair.vd2 > RULE.vd2);
-    assert!(rails::meets(widening.margins.high_share(widening.pair), 0.13));
-}
-
-#[test]
-fn widening_settles_when_both_margins_start_short() {
-    // a higher Vd2 lowers the low unity-gain point, a lower Vs2 raises the high one
-    let measure = |pair: Pair| Ok(margins(0.95 - 0.3 * pair.vd2, 0.95 + 0.3 * (0.6 - pair.vs2)));
-    let widening = rails::widen(RULE, 1.8, 0.13, measure).unwrap();
-    let shares = (widening.margins.low_share(widening.pair), widening.margins.high_share(widening.pair));
-    assert!(rails::meets(shares.0, 0.13) && rails::meets(shares.1, 0.13), "{shares:?}");
-    assert!(widening.moved_vs2 && widening.moved_vd2 && widening.rounds > 2);
-    // the reported margins are those measured at the final pair
-    let again = measure(widening.pair).unwrap();
-    assert_eq!(again.vil, widening.margins.vil);
-}
-
-#[test]
-fn unreachable_margin_fails() {
-    let error = rails::widen(RULE, 1.8, 0.13, fixed(0.05, 0.9)).unwrap_err();
-    assert!(error.0.contains("above Vs1"), "{error}");
-    let error = rails::widen(RULE, 1.8, 0.13, fixed(0.7, 1.79)).unwrap_err();
-    assert!(error.0.contains("below Vd1"), "{error}");
-}
-
-#[test]
-fn a_first_proposal_past_vd1_is_measured_at_vd1() {
-    // the broken stage first asks for Vd2 above Vd1, then settles once Vs2 moves
-    let rule = Pair { vs2: 0.635, vd2: 0.8816 };
-    let measure = |pair: Pair| Ok(margins(0.583, if pair.vs2 > 0.6 { 1.51 } else { 0.75 }));
-    let widening = rails::widen(rule, 1.6, 0.13, measure).unwrap();
-    assert!(widening.history.iter().any(|(pair, _, _)| pair.vd2 == 1.6));
-    assert_eq!(widening.pair.vd2, rule.vd2);
-}
-
-#[test]
-fn measuring_failure_stops_the_widening() {
-    let error = rails::widen(RULE, 1.8, 0.13, |_| Err(RailsError("no unity-gain point".into()))).unwrap_err();
-    assert!(error.0.contains("no unity-gain"));
-}
-
-#[test]
-fn a_rail_moved_too_far_comes_back() {
-    // the stage fails at the rule's Vs2, so the first high unity-gain point
-    // is far off and Vd2 overshoots, then returns once Vs2 has moved
-    let rule = Pair { vs2: 0.635, vd2: 0.8816 };
-    let measure = |pair: Pair| Ok(margins(0.583, if pair.vs2 > 0.6 { 1.18 } else { 0.75 }));
-    let widening = rails::widen(rule, 1.6, 0.13, measure).unwrap();
-    assert!(widening.history.iter().any(|(pair, _, _)| pair.vd2 > 1.2));
-    assert_eq!(widening.pair.vd2, rule.vd2);
-    assert!((widening.margins.low_share(widening.pair) - 0.13).abs() < 1e-3);
-    assert!(widening.moved_vs2 && !widening.moved_vd2);
-}
-
-#[test]
-fn step_never_passes_the_rule() {
-    let next = rails::step(RULE, &margins(0.9, 0.7), 0.13, RULE);
-    assert_eq!(next, RULE);
-}
-
-#[test]
-fn final_pair_keeps_the_rule_ratio() {
-    let (n, p) = (curve("n", 1.8), curve("p", 1.8));
-    let rule = rails::solve_pair(&n, &p, 1.8, 2000.0).unwrap();
-    let widening = rails::widen(rule, 1.8, 0.13, |pair: Pair| Ok(margins(pair.vs2 + 0.1, pair.vd2 - 0.1))).unwrap();
-    assert!(!widening.moved_vs2 && !widening.moved_vd2);
-    assert!(widening.pair.vs2 <= rule.vs2 && widening.pair.vd2 >= rule.vd2);
-    let (nfet, pfet) = rails::on_off(&n, &p, 1.8, widening.pair).unwrap();
-    assert!(nfet >= 2000.0 && pfet >= 2000.0, "{nfet} {pfet}");
-    assert!(nfet < 2000.0 * 1.05 && pfet < 2000.0 * 1.05, "{nfet} {pfet}");
 }
 
 #[test]

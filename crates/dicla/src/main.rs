@@ -35,11 +35,11 @@ enum Command {
         #[command(flatten)]
         layout: Layout,
     },
-    /// Solve and widen the inner rails at one or more corners
+    /// Solve the inner rails under the ratio, margin and drive floors at one or more corners
     Rails(rails::RailsArgs),
     /// Output levels and noise margins of a mixed-swing cell at one or more corners
     Levels(levels::LevelsArgs),
-    /// Tabulate a sizing sweep beside the kit's adder and pick its point
+    /// Tabulate the tt window search beside the three reference adders and pick its point
     Sizing(sizing::SizingArgs),
     /// Hold cells to their template: abutment profiles, pins on tracks, LEF on the grid, wells and taps
     Check(check::CheckArgs),

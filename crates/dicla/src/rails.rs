@@ -1,7 +1,9 @@
 use crate::corners::{self, environment, number};
 use clap::Args;
+use dicla_char::law::{Drive, Floors, Rail};
 use dicla_char::rails::Widths;
 use dicla_char::sweep::{self, Setup, Solution, Stage};
+use dicla_char::targets::DriveTable;
 use dicla_char::Corner;
 use std::path::PathBuf;
 
@@ -18,12 +20,18 @@ pub struct RailsArgs {
     /// extra .param line, such as a size of a parametrised netlist
     #[arg(long = "param", value_name = "NAME=VALUE")]
     params: Vec<String>,
-    /// Ion/Ioff of the rule, for both device types
-    #[arg(long, default_value_t = 150.0)]
+    /// least Ion/Ioff of each device type
+    #[arg(long)]
     ratio: f64,
     /// least noise margin, in percent of the swing
     #[arg(long, default_value_t = 13.0)]
     margin_pct: f64,
+    /// millivolts added to each margin's demand for extraction and mismatch
+    #[arg(long)]
+    guard_mv: f64,
+    /// the tt window's drive currents and fa_2's worst arc at every corner
+    #[arg(long)]
+    targets: PathBuf,
     /// width of one series hvt PMOS of the logic stage, all fingers, um
     #[arg(long)]
     pullup_width: f64,
@@ -35,8 +43,8 @@ pub struct RailsArgs {
     /// ngspice processes at once
     #[arg(long, default_value_t = 2)]
     jobs: usize,
-    /// corners by name (tt, ss_hot, ss_cold, ff, fs_hot, fs_cold, sf_hot,
-    /// sf_cold), or "signoff" for the corner that signoff sets in the
+    /// corners by name (tt, ss_hot, ss_cold, ff, ff_hot, fs_hot, fs_cold,
+    /// sf_hot, sf_cold), or "signoff" for the corner that signoff sets in the
     /// environment, whose vd2 and vs2 are then compared with the solution
     #[arg(required = true)]
     corners: Vec<String>,
@@ -47,25 +55,36 @@ struct Job {
     configured: Option<(f64, f64)>,
 }
 
-fn job(name: &str, args: &RailsArgs, pdk_root: &str) -> Result<Job, String> {
-    let mut setup = Setup {
-        corner: Corner::named("tt")?,
-        header: None,
-        pdk_root: pdk_root.to_string(),
-        ratio: args.ratio,
-        target: args.margin_pct / 100.0,
-        folder: args.out.join(name),
+fn job(name: &str, args: &RailsArgs, table: &DriveTable, pdk_root: &str) -> Result<Job, String> {
+    let (corner, header, folder, configured) = if name == "signoff" {
+        let name = environment("SIGNOFF_CORNER")?;
+        let corner =
+            Corner::new(&name, &environment("SIGNOFF_PROCESS")?, number("SIGNOFF_VDD")?, number("SIGNOFF_TEMP")?)?;
+        let path = environment("SIGNOFF_HEADER")?;
+        let header = std::fs::read_to_string(&path).map_err(|e| format!("{path}: {e}"))?;
+        let configured = (number("SIGNOFF_VS2")?, number("SIGNOFF_VD2")?);
+        (corner, Some(header), args.out.join(&name), Some(configured))
+    } else {
+        (Corner::named(name)?, None, args.out.join(name), None)
     };
-    if name != "signoff" {
-        setup.corner = Corner::named(name)?;
-        return Ok(Job { setup, configured: None });
-    }
-    let corner = environment("SIGNOFF_CORNER")?;
-    setup.corner = Corner::new(&corner, &environment("SIGNOFF_PROCESS")?, number("SIGNOFF_VDD")?, number("SIGNOFF_TEMP")?)?;
-    let header = environment("SIGNOFF_HEADER")?;
-    setup.header = Some(std::fs::read_to_string(&header).map_err(|e| format!("{header}: {e}"))?);
-    setup.folder = args.out.join(&corner);
-    Ok(Job { setup, configured: Some((number("SIGNOFF_VS2")?, number("SIGNOFF_VD2")?)) })
+
+    // signoff's corners take the targets of the bench's corner at the same process, supply and temperature
+    let known = corner.known().ok_or_else(|| {
+        format!(
+            "corner {} ({}, {} V, {} C) is none of the rails bench's corners",
+            corner.name, corner.process, corner.vdd, corner.temp
+        )
+    })?;
+    let targets = table.targets(known).map_err(|e| e.0)?;
+    let floors = Floors {
+        ratio: args.ratio,
+        margin: args.margin_pct / 100.0,
+        guard: args.guard_mv / 1e3,
+        targets: Some(targets),
+    };
+    let scale = table.scale(known).map_err(|e| e.0)?;
+    let setup = Setup { corner, header, pdk_root: pdk_root.to_string(), floors, scale, folder };
+    Ok(Job { setup, configured })
 }
 
 pub fn run(args: &RailsArgs) -> Result<(), String> {
@@ -85,7 +104,8 @@ pub fn run(args: &RailsArgs) -> Result<(), String> {
     if !(stage.widths.pullup > 0.0 && stage.widths.pulldown > 0.0) {
         return Err("device widths must be positive".into());
     }
-    let jobs: Vec<Job> = args.corners.iter().map(|c| job(c, args, &pdk_root)).collect::<Result<_, _>>()?;
+    let table = DriveTable::read(&args.targets).map_err(|e| e.0)?;
+    let jobs: Vec<Job> = args.corners.iter().map(|c| job(c, args, &table, &pdk_root)).collect::<Result<_, _>>()?;
 
     // corners in parallel, at most `jobs` ngspice processes at once
     let results: Vec<Result<Solution, String>> = corners::each(&jobs, args.jobs, |job| {
@@ -94,8 +114,7 @@ pub fn run(args: &RailsArgs) -> Result<(), String> {
 
     let several = jobs.len() > 1;
     let mut failures = Vec::new();
-    let mut least_ratio: Option<(f64, String)> = None;
-    let mut least_margin: Option<(f64, String)> = None;
+    let mut least = Least::default();
     for (job, result) in jobs.iter().zip(results) {
         let name = &job.setup.corner.name;
         let solution = match result {
@@ -107,55 +126,140 @@ pub fn run(args: &RailsArgs) -> Result<(), String> {
             }
         };
         let suffix = if several { format!("_{name}") } else { String::new() };
-        let w = &solution.widening;
-        println!(
-            "# {name}: {} C, {} V, 1:{} pair {:.4} and {:.4} V, final {:.4} and {:.4} V after {} round(s) of {} sweeps; \
-             low margin set by vector {}, high margin by vector {}",
-            job.setup.corner.temp,
-            job.setup.corner.vdd,
-            solution.ratio,
-            w.rule.vs2,
-            w.rule.vd2,
-            w.pair.vs2,
-            w.pair.vd2,
-            w.rounds,
-            solution.sweeps,
-            w.margins.low_vector,
-            w.margins.high_vector
-        );
-        for (round, (pair, low, high)) in w.history.iter().enumerate() {
-            println!(
-                "# {name} round {}: {:.4} and {:.4} V, margins {:.1}% and {:.1}%",
-                round + 1,
-                pair.vs2,
-                pair.vd2,
-                100.0 * low,
-                100.0 * high
-            );
+        for line in describe(&job.setup, &solution) {
+            println!("{line}");
         }
         for (figure, value) in solution.figures(&suffix) {
             println!("{figure} = {value:.6}");
         }
         if let Some((vs2, vd2)) = job.configured {
-            println!("vs2_error_mv{suffix} = {:.3}", 1e3 * (vs2 - w.pair.vs2));
-            println!("vd2_error_mv{suffix} = {:.3}", 1e3 * (vd2 - w.pair.vd2));
+            println!("vs2_error_mv{suffix} = {:.3}", 1e3 * (vs2 - solution.law.pair.vs2));
+            println!("vd2_error_mv{suffix} = {:.3}", 1e3 * (vd2 - solution.law.pair.vd2));
         }
-        let ratio = solution.on_off.0.min(solution.on_off.1);
-        let margin = 100.0 * w.margins.low_share(w.pair).min(w.margins.high_share(w.pair));
-        pick_least(&mut least_ratio, ratio, name);
-        pick_least(&mut least_margin, margin, name);
+        least.add(name, &solution);
     }
     if several && failures.is_empty() {
-        if let (Some((ratio, ratio_at)), Some((margin, margin_at))) = (least_ratio, least_margin) {
-            println!("# least on/off ratio at {ratio_at}, least noise margin at {margin_at}");
-            println!("least_on_off = {ratio:.6}");
-            println!("least_noise_margin_pct = {margin:.6}");
+        for line in least.lines() {
+            println!("{line}");
         }
     }
     if failures.is_empty() {
         Ok(())
     } else {
         Err(format!("{} of {} corners failed", failures.len(), jobs.len()))
+    }
+}
+
+/// Comment lines of one corner: the pair, what binds each rail, and every floor against its figure
+fn describe(setup: &Setup, solution: &Solution) -> Vec<String> {
+    let (c, law, floors) = (&setup.corner, &solution.law, &setup.floors);
+    let (pair, ratio_pair) = (law.pair, law.ratio_pair);
+    let name = &c.name;
+    let mut lines =
+        vec![
+            format!(
+            "# {name}: {} C, {} V, 1:{} pair {:.4} and {:.4} V, final {:.4} and {:.4} V after {} round(s) of {} sweeps",
+            c.temp, c.vdd, floors.ratio, ratio_pair.vs2, ratio_pair.vd2, pair.vs2, pair.vd2, law.rounds, solution.sweeps
+        ),
+            format!("# {name}: Vs2 bound by the {} floor, Vd2 by the {} floor", law.vs2.floor, law.vd2.floor),
+            format!(
+                "# {name}: ratio floor 1:{}, nfet 1:{:.0}, hvt pfet 1:{:.0}",
+                floors.ratio, solution.on_off.0, solution.on_off.1
+            ),
+        ];
+    let margins = &law.margins;
+    let floor_mv = 1e3 * (floors.margin * pair.swing() + floors.guard);
+    lines.push(format!(
+        "# {name}: margin floor {:.0}% of the swing plus {:.1} mV = {floor_mv:.1} mV, low {:.1} mV (vector {}), high {:.1} mV (vector {})",
+        100.0 * floors.margin,
+        1e3 * floors.guard,
+        1e3 * (margins.vil - pair.vs2),
+        margins.low_vector,
+        1e3 * (pair.vd2 - margins.vih),
+        margins.high_vector
+    ));
+    if let Some(targets) = floors.targets {
+        let currents: Vec<String> = Drive::ALL
+            .iter()
+            .zip(solution.drive)
+            .map(|(kind, amps)| format!("{} {:.2} against {:.2}", kind.name(), 1e6 * amps, 1e6 * targets.get(*kind)))
+            .collect();
+        lines.push(format!(
+            "# {name}: drive floors in uA/um, scaled by {:.4} from tt: {}",
+            solution.scale,
+            currents.join(", ")
+        ));
+    }
+    for unmet in &law.unmet {
+        let clamp = match unmet.rail {
+            Rail::Vs2 => "Vs1",
+            Rail::Vd2 => "Vd1",
+        };
+        lines.push(format!(
+            "# {name}: UNMET the {} floor wants {} at {:.4} V, beyond its clamp at {clamp}",
+            unmet.floor, unmet.rail, unmet.demand
+        ));
+    }
+    for (round, (pair, low, high)) in law.history.iter().enumerate() {
+        lines.push(format!(
+            "# {name} round {}: {:.4} and {:.4} V, margins {:.1}% and {:.1}%",
+            round + 1,
+            pair.vs2,
+            pair.vd2,
+            100.0 * low,
+            100.0 * high
+        ));
+    }
+    lines
+}
+
+/// The least figures over several corners, and where each was set
+#[derive(Default)]
+struct Least {
+    ratio: Option<(f64, String)>,
+    margin: Option<(f64, String)>,
+    drive: [Option<(f64, String)>; 4],
+    unmet: usize,
+    margin_binds: Vec<String>,
+}
+
+impl Least {
+    fn add(&mut self, name: &str, solution: &Solution) {
+        let law = &solution.law;
+        let (margins, pair) = (&law.margins, law.pair);
+        pick_least(&mut self.ratio, solution.on_off.0.min(solution.on_off.1), name);
+        pick_least(&mut self.margin, 100.0 * margins.low_share(pair).min(margins.high_share(pair)), name);
+        if let Some(ratios) = solution.over_target() {
+            for (least, ratio) in self.drive.iter_mut().zip(ratios) {
+                pick_least(least, ratio, name);
+            }
+        }
+        self.unmet += law.unmet.len();
+        for rail in law.margin_binds() {
+            self.margin_binds.push(format!("{name} ({rail})"));
+        }
+    }
+
+    fn lines(&self) -> Vec<String> {
+        let mut lines = Vec::new();
+        if self.margin_binds.is_empty() {
+            lines.push("# the margin floor binds at no corner".to_string());
+        } else {
+            lines.push(format!("# the margin floor binds at {}", self.margin_binds.join(", ")));
+        }
+        let mut figure = |name: &str, least: &Option<(f64, String)>| {
+            if let Some((value, at)) = least {
+                lines.push(format!("# {name} at {at}"));
+                lines.push(format!("{name} = {value:.6}"));
+            }
+        };
+        figure("least_on_off", &self.ratio);
+        figure("least_noise_margin_pct", &self.margin);
+        for (kind, least) in Drive::ALL.iter().zip(&self.drive) {
+            figure(&format!("least_{}_over_target", kind.name()), least);
+        }
+        lines.push(format!("unmet_floors = {}", self.unmet));
+        lines
     }
 }
 
