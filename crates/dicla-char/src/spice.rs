@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::fmt;
 use std::io::{self, BufRead, BufReader, PipeReader, Write};
 use std::path::{Path, PathBuf};
@@ -304,16 +305,44 @@ impl Table {
     }
 }
 
-/// Figures printed as "name = value", in the order given.
-pub fn figures(text: &str) -> Vec<(String, f64)> {
-    text.lines()
-        .filter_map(|line| {
-            let (name, value) = line.split_once(" = ")?;
+/// The "name = value" lines of one bench output. Lines without " = " are
+/// notes and are passed over, but a line with one must hold a number.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figures {
+    pub source: String,
+    values: BTreeMap<String, f64>,
+}
+
+impl Figures {
+    pub fn parse(source: &str, text: &str, needed: &[&str]) -> Result<Figures, String> {
+        let mut values = BTreeMap::new();
+        for (number, line) in text.lines().enumerate() {
+            let Some((name, value)) = line.split_once(" = ") else { continue };
             let name = name.trim();
-            if name.is_empty() || name.contains(char::is_whitespace) {
-                return None;
+            let named = !name.is_empty() && !name.contains(char::is_whitespace);
+            let value = match value.trim().parse::<f64>() {
+                Ok(value) if named && value.is_finite() => value,
+                _ => return Err(format!("{source}:{}: garbled figure: {line}", number + 1)),
+            };
+            if values.insert(name.to_string(), value).is_some() {
+                return Err(format!("{source}: {name} is printed twice"));
             }
-            Some((name.to_string(), value.trim().parse::<f64>().ok()?))
-        })
-        .collect()
+        }
+        for name in needed {
+            if !values.contains_key(*name) {
+                return Err(format!("{source}: no figure {name}"));
+            }
+        }
+        Ok(Figures { source: source.to_string(), values })
+    }
+
+    pub fn read(path: &Path, needed: &[&str]) -> Result<Figures, String> {
+        let source = path.display().to_string();
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{source}: {e}"))?;
+        Figures::parse(&source, &text, needed)
+    }
+
+    pub fn get(&self, name: &str) -> Result<f64, String> {
+        self.values.get(name).copied().ok_or_else(|| format!("{}: no figure {name}", self.source))
+    }
 }

@@ -1,4 +1,4 @@
-use dicla_char::spice::{error_line, figures, question_line, read_reply, Session, Table};
+use dicla_char::spice::{error_line, question_line, read_reply, Figures, Session, Table};
 use std::io::{self, BufReader, Read};
 use std::path::{Path, PathBuf};
 
@@ -67,9 +67,14 @@ fn error_lines_are_caught() {
 }
 
 #[test]
-fn figures_skip_other_lines() {
-    let text = "# note\nvs2 = 0.5392\nbad line = x\ndelay ps = 3\nvd2 = 1.1135\n";
-    assert_eq!(figures(text), vec![("vs2".to_string(), 0.5392), ("vd2".to_string(), 1.1135)]);
+fn figures_keep_notes_and_refuse_garbled_lines() {
+    let text = "# note\nvs2 = 0.5392\nno figure here\nvd2 = 1.1135\n";
+    let values = Figures::parse("t", text, &["vs2", "vd2"]).unwrap();
+    assert_eq!((values.get("vs2").unwrap(), values.get("vd2").unwrap()), (0.5392, 1.1135));
+    assert!(Figures::parse("t", &format!("{text}bad line = x\n"), &[]).is_err());
+    assert!(Figures::parse("t", &format!("{text}delay ps = 3\n"), &[]).is_err());
+    assert!(Figures::parse("t", &format!("{text}vs2 = 0.5\n"), &[]).is_err());
+    assert_eq!(Figures::parse("t", text, &["vd2", "swing"]).unwrap_err(), "t: no figure swing");
 }
 
 #[test]
@@ -137,9 +142,10 @@ fn divider_runs() {
     let folder = scratch("divider", "divider.sp");
     let mut session = Session::start(&folder, "divider.sp").unwrap();
     let lines = session.run(&["op", "print v(out)"]).unwrap();
-    let values = figures(&lines.join("\n"));
-    assert_eq!(values.len(), 1, "{lines:?}");
-    assert_eq!(values[0].0, "v(out)");
-    assert!((values[0].1 - 0.9).abs() < 1e-6, "{values:?}");
+    // ngspice's own notes hold " = " too, so only the printed line is read
+    let printed: Vec<&String> = lines.iter().filter(|line| line.starts_with("v(out)")).collect();
+    assert_eq!(printed.len(), 1, "{lines:?}");
+    let values = Figures::parse("divider", printed[0], &["v(out)"]).unwrap();
+    assert!((values.get("v(out)").unwrap() - 0.9).abs() < 1e-6, "{lines:?}");
     assert!(transcript(&folder).iter().any(|line| line.contains("@@done2@@")));
 }
