@@ -141,18 +141,22 @@ what catches a removed tap: with taps 14 um apart every device is still within
 the kit's 15 um latch-up distance after one is removed, and DRC and LVS pass.
 
 ``make check`` builds two rows of fa_qr_1, lsr_1 and fa_2 and gates on them.
-Their widest gap is 10.58 um, which is the LEF widths of tap_1, lsr_1 and fa_2
-added by hand (0.46 + 1.84 + 8.28 um). A KLayout script run once on
+With fa_qr_1 redrawn at 20 sites for its two-finger buffers, their widest gap
+is 11.5 um, which is the LEF widths of tap_1, fa_qr_1 and lsr_1 added by hand
+(0.46 + 9.2 + 1.84 um). Before that redraw, with fa_qr_1 at 18 sites and a
+widest gap of 10.58 um, a KLayout script run once on
 ``build/rows/narrow.gds`` (merging 64/20 and taking the centres of 65/44 in
-the lower buffer well) read the same: three n-well regions (the two buffer
-wells and the logic well the flipped rows share), buffer taps at x = 0.23,
-10.81, 21.39, 30.13 and 38.87 um, and ends 0.23 um from a tap. The script is
-not kept. nwell.2a also reads 1.27 um in KLayout's sky130A_mr.drc deck. That
-deck, run once by hand on both row files of ``make check`` (FEOL, BEOL and
-off-grid rules, KLayout 0.30.8 on 2026-12-20), reported no item in either, so
-the flipped rows abut cleanly with tap_1 where ``dicla row`` put it.
-cmp42_qr_1 is 27.6 um wide, wider than the pitch, so the taps on either side
-of it stand 28.06 um apart. ``make check`` builds two such rows as well and
+the lower buffer well) read the same as the check: three n-well regions (the
+two buffer wells and the logic well the flipped rows share), buffer taps at
+x = 0.23, 10.81, 21.39, 30.13 and 38.87 um, and ends 0.23 um from a tap. The
+script is not kept. nwell.2a also reads 1.27 um in KLayout's sky130A_mr.drc
+deck. That deck, run once by hand on both row files of ``make check`` (FEOL,
+BEOL and off-grid rules, KLayout 0.30.8 on 2026-12-20), reported no item in
+either, so the flipped rows abut cleanly with tap_1 where ``dicla row`` put
+it. Neither the script nor the deck was run again on the redrawn rows;
+signoff's abutment check passes the redrawn cells in every pair and flip.
+cmp42_qr_1 is 28.06 um wide since the same redraw, wider than the pitch, so
+the taps on either side of it stand 28.52 um apart. ``make check`` builds two such rows as well and
 prints their failure as a listed miss, which stays in ``signoff/pending``
 (design review W1). Taps come in separate cells, and between two taps 14 um
 apart a cell fits only if it is at most 29 sites wide.

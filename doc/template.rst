@@ -216,24 +216,29 @@ Cell areas
 ----------
 
 The areas below are the figures ``CELL.area_um2`` that ``signoff run
-signoff/dicla.toml --only lvs`` printed on 2026-12-20. The kit's full adder is
-taken from the SIZE line of ``sky130_fd_sc_hd.lef``.
+signoff/dicla.toml --only drc,abutment,lvs,pex,lef,original,rebuilt`` printed
+on 2026-12-20, after fa_qr_1 and cmp42_qr_1 were redrawn with two-finger
+buffers. The kit's full adder is taken from the SIZE line of
+``sky130_fd_sc_hd.lef``.
 
 =====================  =====  ============  =========
 Cell                   Sites  Size          Area um^2
 =====================  =====  ============  =========
 tap_1                  1      0.46 x 5.44   2.50
 lsr_1                  4      1.84 x 5.44   10.01
-fa_qr_1                18     8.28 x 5.44   45.04
+fa_qr_1                20     9.20 x 5.44   50.05
 fa_2                   18     8.28 x 5.44   45.04
-cmp42_qr_1             60     27.60 x 5.44  150.14
+cmp42_qr_1             61     28.06 x 5.44  152.65
 sky130_fd_sc_hd__fa_2  18     8.28 x 2.72   22.52
 =====================  =====  ============  =========
 
-fa_qr_1 and fa_2 are as wide as the kit's fa_2 on a row twice as tall, so they
-take twice its area. Both hold the same 24-transistor mirror stage in twelve
-gate columns. fa_qr_1 spends the remaining columns on its two buffers, and
-fa_2 on its two output inverters, each of one finger. The kit's fa_2 drives
+fa_2 is as wide as the kit's fa_2 on a row twice as tall, so it takes twice
+its area, and fa_qr_1 is two sites wider. Both hold the same 24-transistor
+mirror stage in twelve gate columns. fa_qr_1 spends the remaining columns on
+its two buffers, each of two fingers (0.5 um nfet_01v8 and 0.65 um pfet_01v8
+a finger, the 1.0 and 1.3 um that the tt window search chose, which exceed
+the n and pbuf bands' 0.65 and 0.845 um as one finger), and fa_2 on its two
+output inverters, each of one finger. The kit's fa_2 drives
 with two fingers of 0.65 um NMOS and 1.0 um PMOS on each output, while ours
 has one 0.65 um NMOS and one 1.3 um PMOS, because the router cannot bring an
 output up between two gate contacts of its own input next to the mirror stage
@@ -247,9 +252,11 @@ are AOI22 gates, and the pull-up of an AOI22 must start and end on its
 internal node, so no two of them can share diffusion. A strip that cannot
 share its end costs two columns, because strips one boundary apart would leave
 0.17 um of the 0.27 um diffusion spacing. The 32 gate columns, ten such
-breaks, the three buffers and the sides come to 59 sites. The router needed
+breaks, the three buffers and the sides came to 59 sites. The router needed
 one more empty column (after the strip of the c gate), with the pins placed by
 a throw-away search script over tracks and columns, and the stick with X4 and
 CIN swapped (the fault of design review R8) must route as well. None of about
 a thousand placements tried at 59 sites, with other pins and other orders of
-the strips, routed.
+the strips, routed. With the buffers redrawn as two fingers each, the three
+share one strip of six gates from boundary 54, which takes one site more: 61
+sites.

@@ -113,11 +113,19 @@ XMP31 p6 cb carryb Vd1 sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
 XMP32 carryb X4 p6 Vd1 sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
 
 * output buffers between the inner rails; the PMOS sit in the Vd2 well
-XMN33 COUT coutb Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN34 Vs2 sumb SUM Vs1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN35 CARRY carryb Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP33 COUT coutb Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP34 Vd2 sumb SUM Vd2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP35 CARRY carryb Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* Each buffer device is two fingers, 1.0 um of NMOS and 1.3 um of PMOS in all,
+* the widths of fa_qr_1's tt window search (doc/inner_rails.rst).
+XMN33 Vs2 coutb COUT Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN34 COUT coutb Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN35 Vs2 sumb SUM Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN36 SUM sumb Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN37 Vs2 carryb CARRY Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN38 CARRY carryb Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMP33 Vd2 coutb COUT Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP34 COUT coutb Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP35 Vd2 sumb SUM Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP36 SUM sumb Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP37 Vd2 carryb CARRY Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP38 CARRY carryb Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 
 .ends

@@ -51,9 +51,15 @@ XMP11 Vd1 B q3 Vd1 sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
 XMP12 q3 CIN Vd1 Vd1 sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
 
 * output buffers between the inner rails; the PMOS sit in the Vd2 well
-XMN13 COUT cob Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN14 Vs2 sb SUM Vs1 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP13 COUT cob Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XMP14 Vd2 sb SUM Vd2 sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+* Each buffer device is two fingers, 1.0 um of NMOS and 1.3 um of PMOS in all,
+* the widths of the tt window search (doc/inner_rails.rst).
+XMN13 Vs2 cob COUT Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN14 COUT cob Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN15 Vs2 sb SUM Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMN16 SUM sb Vs2 Vs1 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMP13 Vd2 cob COUT Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP14 COUT cob Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP15 Vd2 sb SUM Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XMP16 SUM sb Vd2 Vd2 sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 
 .ends
