@@ -44,7 +44,8 @@ test:
 
 unit: kit
 	@$(STAGE) cargo-test cargo test --release --workspace -j $(JOBS) -- --test-threads=$(JOBS)
-	@$(STAGE) bench-tests benches/cold_corner/test.sh
+	@$(STAGE) arcs-tests benches/arcs/test.sh
+	@$(STAGE) corner-delay-tests benches/corner_delay/test.sh
 	@$(STAGE) sizing-tests benches/sizing/test.sh
 	@$(STAGE) rails-tests benches/rails/test.sh
 	@$(STAGE) lsr-tests benches/lsr_1/test.sh
@@ -77,11 +78,15 @@ check:
 # The faults' builds and commands run make in copies, so signoff gets no
 # STAGE_LOG and their stages stay out of the CI table.
 LEVELS_TIMES := $(CURDIR)/build/levels-times.txt
+# The corner-delay bench writes its wall time here, and it gets its own line.
+CORNER_DELAY_TIMES := $(CURDIR)/build/corner-delay-times.txt
 
 signoff:
-	@mkdir -p build && rm -f $(LEVELS_TIMES)
-	@LEVELS_TIMES=$(LEVELS_TIMES) $(STAGE) signoff env -u STAGE_LOG signoff run $(SIGNOFF_CONFIG); status=$$?; \
+	@mkdir -p build && rm -f $(LEVELS_TIMES) $(CORNER_DELAY_TIMES)
+	@LEVELS_TIMES=$(LEVELS_TIMES) CORNER_DELAY_TIMES=$(CORNER_DELAY_TIMES) $(STAGE) signoff env -u STAGE_LOG signoff run $(SIGNOFF_CONFIG); status=$$?; \
 	scripts/levels-times $(LEVELS_TIMES) || status=1; \
+	if [ -s $(CORNER_DELAY_TIMES) ]; then cat $(CORNER_DELAY_TIMES); [ -z "$$STAGE_LOG" ] || cat $(CORNER_DELAY_TIMES) >> "$$STAGE_LOG"; \
+	else echo "corner-delay: no run recorded in $(CORNER_DELAY_TIMES)"; fi; \
 	$(MAKE) --no-print-directory report || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

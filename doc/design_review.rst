@@ -220,10 +220,12 @@ Second review
        right, and its worst arc at -40 C is about 15 times that at 100 C, so
        signoff's ss corner and the slow Liberty run at -40 C. cmp42_qr_1's
        comparison is not made yet and stands in ``signoff/pending``.
-     - ``benches/cold_corner/run.sh`` on the final rails of the rails bench,
-       run by signoff with rows cold_wrong_outputs, hot_wrong_outputs,
-       cold_unmeasured_arcs (all 0) and slow_corner_cold (the cold worst arc
-       over the hot one, at least 1).
+     - The cold-corner bench covered it until the corner-delay bench
+       (``benches/corner_delay/run.sh``) replaced it; that bench walks
+       fa_qr_1 and cmp42_qr_1 at all nine corners on the rails bench's final
+       rails, under signoff with rows corner_wrong_levels and
+       corner_unmeasured_arcs (both 0) and slow_corner_hot (ss at 100 C over
+       ss at -40 C, at most 1.05).
 
 Changed rails rule and sizing
 -----------------------------
@@ -254,9 +256,10 @@ were then built to cover them.
        rails. With the recomputed ratio of 1:2000 and the drawn sizes, ss at
        -40 C keeps the rule's pair with a 13.7% low margin.
      - The rails bench at all nine corners (``benches/rails/run.sh``, rows
-       rails_* and skewed_*), and the cold-corner rows cold_wrong_outputs,
-       cold_unmeasured_arcs and slow_corner_cold on the final rails. The
-       widening rule itself was replaced by the floors of R21.
+       rails_* and skewed_*), and the corner-delay rows corner_wrong_levels,
+       corner_unmeasured_arcs and slow_corner_hot on the final rails, which
+       replaced the cold-corner rows. The widening rule itself was replaced
+       by the floors of R21.
    * - R15. The logic stage is slower than the kit's fa_2
      - fa_qr_1 as first drawn (1 um hvt PMOS, 0.65 um NMOS) has a worst arc
        of 897 ps at 10 fF and 1056 ps at a fanout of four on its widened tt
@@ -324,8 +327,9 @@ were then built to cover them.
      - low
      - The cold-corner bench takes its rails from ``benches/rails/run.sh``,
        and its own solver deck is gone, so the project has one solver.
-     - ``benches/cold_corner/run.sh`` under signoff (rows cold_wrong_outputs,
-       hot_wrong_outputs, cold_unmeasured_arcs and slow_corner_cold).
+     - The corner-delay bench, which replaced the cold-corner bench, takes
+       its rails from ``benches/rails/run.sh`` too (rows corner_wrong_levels,
+       corner_unmeasured_arcs and slow_corner_hot).
    * - R20. A Liberty with the rails spelled otherwise passes liberty only
      - A probe Liberty that named its pg_pins VD2 and VS2 for ports Vd2 and
        Vs2 passed signoff's liberty check and then failed logic and arcs
@@ -372,8 +376,14 @@ sizing benches, gave the cases below.
        rails_* and skewed_*, among them the drive rows and unmet_floors),
        unit cases of the law (``crates/dicla-char/tests/law.rs``), and the
        solver's drive currents against single devices in
-       ``benches/rails/test.sh``. Open: the corner-delay bench that measures
-       the arcs on these rails.
+       ``benches/rails/test.sh``. The corner-delay bench
+       (``benches/corner_delay/run.sh`` under signoff, rows
+       corner_wrong_levels, corner_unmeasured_arcs, fa_qr_1_corner_delay,
+       cmp42_qr_1_corner_delay and power_delay_spread) measures every arc of
+       fa_qr_1 and cmp42_qr_1 on these rails at all nine corners, beside
+       fa_2 and the kit's fa_2; its first run on 2026-12-20 found every level
+       right and every arc settled, and the three delay and spread rows
+       missed, which stand in ``signoff/pending`` with both figures.
    * - R23. The window search aimed at the wrong adder
      - A search that keeps the cheapest point no slower than the kit's fa_2
        at a fanout of four (460 ps) picks a point near 450 ps, while our own
@@ -404,8 +414,11 @@ sizing benches, gave the cases below.
      - medium
      - The corner-delay bench replaces the cold-corner bench and gets its own
        line, and each step that adds a stage times a whole run on two cores.
-     - Open: the corner-delay bench. The ninth corner of the rails and levels
-       benches is in CI's printed stage times.
+     - CI's printed stage times, where the corner-delay bench has its own
+       line (corner-delay, from ``CORNER_DELAY_TIMES``), beside the levels
+       runs. The bench runs as two ngspice processes a corner, not one: the
+       adders' walk of 24 steps would otherwise be simulated idle through
+       cmp42_qr_1's 160.
    * - R26. The slow corner becomes a near tie
      - Once the drive floor holds at both ss temperatures, the pull-up
        currents are equal by construction, so a row that wants the cold arc
@@ -414,8 +427,10 @@ sizing benches, gave the cases below.
      - medium
      - The slow corner is ss, 1.6 V, -40 C by rule, and the corner-delay
        bench holds ss at 100 C to no more than 5% slower than it.
-     - signoff's ss corner is configured at -40 C. Open: the corner-delay
-       bench's hot-over-cold row, which replaces slow_corner_cold.
+     - signoff's ss corner is configured at -40 C, and the corner-delay
+       bench's row slow_corner_hot, which replaced slow_corner_cold, holds
+       ss at 100 C over ss at -40 C at most 1.05 over fa_qr_1, cmp42_qr_1 and
+       both loads (0.789 in the first run, 2026-12-20).
    * - R27. The regulator cannot servo the margin floor
      - At sf, -40 C the margin floor, not the ratio, set Vs2 under the old
        law. A regulator holding ratio or current replicas alone would sit
@@ -455,11 +470,12 @@ cells, not by a review. Each stays open until its fix is built.
      - Fix
      - Covered by
    * - W1. cmp42_qr_1 is wider than the tap pitch
-     - cmp42_qr_1 is 27.6 um (60 sites) wide and holds no tap, so in any row
-       the taps on either side of it stand 28.06 um apart, twice the
-       template's 14 um. Its middle devices are about 13.8 um from a tap,
-       inside the kit's 15 um latch-up distance but outside the margin the
-       pitch keeps, and the plan's block uses it.
+     - cmp42_qr_1 was 27.6 um (60 sites) wide and holds no tap, so in any row
+       the taps on either side of it stood 28.06 um apart, twice the
+       template's 14 um; with its two-finger buffers it is 28.06 um (61
+       sites) and the taps 28.52 um apart. Its middle devices are about
+       14 um from a tap, inside the kit's 15 um latch-up distance but
+       outside the margin the pitch keeps, and the plan's block uses it.
      - medium
      - None yet. Taps come in separate tap cells, so cmp42_qr_1 cannot
        carry its own, and between two taps 14 um apart a cell can be at most
@@ -469,3 +485,43 @@ cells, not by a review. Each stays open until its fix is built.
      - ``make check`` builds two rows holding cmp42_qr_1 and prints their
        failure as a listed miss (``project:cell:cmp42_tap_pitch`` in
        ``signoff/pending``).
+
+Found while building the corner-delay bench
+-------------------------------------------
+
+The plan's corner-delay bench was built as planned except where these runs
+showed a cost or an error. None of them changes what the bench measures or
+what its rows hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1. ngspice's default tolerance moves the arcs
+     - On the schematics at tt, with reltol 1e-3, cmp42_qr_1's arcs moved by
+       up to 40 ps between largest time steps of 0.1 and 1 ns (its worst arc
+       700, 731 and 735 ps at 0.1, 1 and 0.25 ns), and fa_2's worst arc read
+       365.7 ps against 350.1 ps at 1e-4. The window search ran at 1e-3.
+     - medium
+     - The bench's decks set reltol=1e-4, where the two time steps agree
+       within 0.01 ps and 1e-5 moves the worst arc by 2 ps. The search's
+       figures were not run again, and the sizing bench's README says so.
+     - ``benches/corner_delay/test.sh``: two arcs against a second deck that
+       measures them with meas, within 1%.
+   * - C2. Cells as loads made the bench too slow
+     - With four copies of cmp42_qr_1 on each of its three outputs, one
+       corner's run passed ten minutes and was stopped, against a plan line
+       of 5 minutes for all nine corners.
+     - medium
+     - A fanout of four is a capacitor of four times the input capacitance
+       of the cell's first input, measured at the same corner from the
+       charge of the walk's first two steps, and the adders run in a deck of
+       their own, so each corner is two ngspice processes rather than one.
+     - ``benches/corner_delay/test.sh``: the capacitance against a second
+       deck within 2%, and the energy of the extra load against a hand
+       calculation within 10%; the bench's line in CI's stage times.

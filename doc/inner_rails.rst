@@ -1006,40 +1006,98 @@ the NMOS at fs, 100 C keeps only 1% of headroom.
 
 The same window with the drawn buffers (w25_155) is 2.0 ps slower for 1.8 fJ
 less. The rule ranks the fallback by delay alone, so it takes the wider
-buffers for 0.4% of delay at 5.6% more energy. Whether buffers of 1.3/1.0 um
-fit the cell's 18 sites has not been checked, and the cell is not redrawn
-here.
+buffers for 0.4% of delay at 5.6% more energy. Buffers of 1.3/1.0 um exceed
+the pbuf and n bands as one finger, so fa_qr_1 and cmp42_qr_1 were redrawn
+with two fingers of 0.65 and 0.5 um on each output, which makes fa_qr_1 20
+sites wide and cmp42_qr_1 61 (``doc/template.rst``). lsr_1 has no inner-rail
+buffer and keeps its widths. The extracted runs of the chosen point's two
+neighbours are not done (``signoff/pending``, project:cell:qr_buffers).
 
 
-The slow corner
----------------
+Corner delays
+-------------
 
-``benches/cold_corner/run.sh`` drives the drawn fa_qr_1 through every input
-edge at tt and at ss, 1.6 V, 100 C and -40 C, on the final rails above, with
-10 fF on each output. It was run on the schematic on 2026-12-20
-(``benches/cold_corner/run.sh build/cold_corner_sch``), and signoff runs it
-on the extracted netlist. Every vector gives the right outputs at all three
-corners and all 36 arcs settle in both.
+``benches/corner_delay/run.sh`` walks every input edge of fa_qr_1 and
+cmp42_qr_1 at every side state at the nine corners, each on its final rails
+above, beside our fa_2 and the kit's fa_2 with full-swing inputs, at 10 fF and
+at a fanout of four (four times the input capacitance of the cell's first
+input at that corner). The figures below come from the first ``signoff run
+signoff/dicla.toml`` after the buffer redraw, on 2026-12-20, on the netlists
+that ``signoff extract`` wrote for our three cells. The kit's netlist has no
+wiring and no diffusion areas, so its adder is not comparable with ours
+extracted; it is shown as the kit gives it. All rails are ideal sources, so
+every figure assumes a perfect regulator. Every level was right and every arc
+settled: 36 arcs of each adder and 288 of cmp42_qr_1 at each load and corner.
 
-============ =============== ================= ================= ==============================
-Corner       Rails (V)       Schematic         Extracted         Worst arc (schematic)
-============ =============== ================= ================= ==============================
-tt           0.2499 / 1.5501 0.408 ns          0.697 ns          A fall to SUM fall (B = CIN = 0)
-ss, 100 C    0.1256 / 1.4744 0.555 ns          0.963 ns          B fall to SUM rise (A = 1, CIN = 0)
-ss, -40 C    0.0814 / 1.4578 0.705 ns          1.246 ns          A fall to SUM rise (B = 0, CIN = 1)
-============ =============== ================= ================= ==============================
+Worst arc in ps, at 10 fF and at a fanout of four:
 
-The extracted figures come from the first ``signoff run signoff/dicla.toml``
-on these rails, on 2026-12-20. With the drive floor the cold corner is no
-longer 28 times slower than the hot one, as it was on the ratio law's rails
-(41.5 ns), but 1.27 times on the schematic and 1.29 times extracted. fa_2
-itself slows by 1.20 from ss at 100 C to ss at -40 C at a fanout of four, so
-fa_qr_1 tracks it within a few percent, and the two temperatures could swap
-with any redraw (R26). signoff's ss corner therefore stays at -40 C by rule,
-and the row slow_corner_cold, which holds the ratio at 1 or more, will give
-way to the corner-delay bench's hot-over-cold row. The extracted cell is 1.7
-times as slow as its schematic at 10 fF, about as much as at a fanout of four
-in the window search, which is a matter for the redraw.
+============ =============== =========== =========== =========== ==========
+Corner       Rails (V)       fa_qr_1     cmp42_qr_1  fa_2        kit fa_2
+============ =============== =========== =========== =========== ==========
+tt           0.2499 / 1.5501 758 / 897   1363 / 1460 605 / 749   426 / 457
+ss, 100 C    0.1256 / 1.4744 1059 / 1226 2009 / 2151 963 / 1156  674 / 715
+ss, -40 C    0.0814 / 1.4578 1361 / 1588 2608 / 2728 1236 / 1469 817 / 858
+ff, -40 C    0.3023 / 1.7043 557 / 648   978 / 1048  433 / 561   307 / 335
+ff, 100 C    0.2945 / 1.6691 482 / 584   895 / 979   426 / 564   312 / 345
+fs, 100 C    0.0069 / 1.5931 694 / 813   1391 / 1511 715 / 861   520 / 554
+fs, -40 C    0.1342 / 1.4658 888 / 1025  1688 / 1803 759 / 912   534 / 564
+sf, 100 C    0.1346 / 1.4452 872 / 1044  1612 / 1721 778 / 968   536 / 575
+sf, -40 C    0.0506 / 1.4937 1118 / 1341 2147 / 2248 1070 / 1319 719 / 764
+============ =============== =========== =========== =========== ==========
+
+fa_qr_1's worst arc is at most 1.288 times fa_2's at the same corner and load
+(ff, -40 C, 10 fF), and cmp42_qr_1's 2.260 times (the same place); both rows
+are listed in ``signoff/pending``. fa_qr_1 misses at tt by the window search's
+choice (project:study:window_delay), and more at 10 fF than at a fanout of
+four, because the wider buffers load the hvt logic stage. cmp42_qr_1 takes
+its worst arc from X1 to SUM through two XOR stages and a mux, about two
+adders deep. ss at 100 C is at most 0.789 times as slow as ss at -40 C
+(cmp42_qr_1 at a fanout of four), so the slow Liberty corner, ss at -40 C by
+rule, is also the slower by measurement, and the row slow_corner_hot holds.
+
+Energy per step of the walk at a fanout of four (fJ, charge from Vd1 and Vd2
+counted at vdd) times the worst arc there (ps), in fJ ns:
+
+============ ===================== ===================== =====================
+Corner       fa_qr_1               fa_2                  kit fa_2
+============ ===================== ===================== =====================
+tt           94.9 x 897 = 85.1     115.7 x 749 = 86.6    67.7 x 457 = 30.9
+ss, 100 C    83.1 x 1226 = 101.8   90.4 x 1156 = 104.4   52.0 x 715 = 37.2
+ss, -40 C    79.9 x 1588 = 126.9   86.3 x 1469 = 126.7   47.7 x 858 = 40.9
+ff, -40 C    111.4 x 648 = 72.1    136.6 x 561 = 76.6    80.7 x 335 = 27.0
+ff, 100 C    117.4 x 584 = 68.6    142.8 x 564 = 80.5    88.0 x 345 = 30.4
+fs, 100 C    98.1 x 813 = 79.8     93.2 x 861 = 80.2     55.0 x 554 = 30.5
+fs, -40 C    80.4 x 1025 = 82.4    88.9 x 912 = 81.1     50.7 x 564 = 28.6
+sf, 100 C    82.2 x 1044 = 85.8    91.3 x 968 = 88.4     53.3 x 575 = 30.7
+sf, -40 C    83.7 x 1341 = 112.2   87.0 x 1319 = 114.9   49.1 x 764 = 37.5
+spread       1.850                 1.653                 1.513
+============ ===================== ===================== =====================
+
+cmp42_qr_1's product spreads 1.833 times, from 211.2 at ff, -40 C to 387.0
+at ss, -40 C. fa_qr_1's product is below fa_2's at seven of the nine corners,
+but it spreads 1.119 times as far, so the row power_delay_spread is listed in
+``signoff/pending``: from ff, 100 C to ss, -40 C its worst arc grows 2.72
+times against fa_2's 2.62 from ff, -40 C, and its energy falls to 0.68 of it
+against 0.63. The paper's claim of a dispersion 1.8 times below static CMOS
+rests on a regulator that tracks the corner; with each corner on the rails
+law's ideal pair, and the drive floor letting fa_qr_1 slow as much as fa_2,
+this library does not show it. The static power, printed on its own by the
+bench, is below 1 nW for every cell except at ff, 100 C (117 nW for fa_qr_1,
+474 nW for cmp42_qr_1), fs, 100 C (54 and 82 nW) and sf, 100 C (1.3 and 4.4
+nW), where the inner-rail inputs leave both device types of the logic stage
+partly on.
+
+Extracted, fa_qr_1 at tt and 10 fF takes 758 ps against 455 ps on its
+schematic (``benches/corner_delay/test.sh``), and fa_2 605 against 350 ps
+(``dicla delays`` on the schematics at tt on the same rails), so both
+extracted cells are about 1.7 times their schematics. The input capacitance
+of fa_qr_1's A reads 9.43 fF extracted against 5.36 fF on the schematic.
+
+The cold-corner bench that this one replaced walked fa_qr_1 alone at tt and
+at ss, 100 C and -40 C, with 10 fF loads, on the old one-finger buffers. On
+the schematic it gave 0.408, 0.555 and 0.705 ns, and extracted 0.697, 0.963
+and 1.246 ns, so cold over hot was 1.27 and 1.29 (first signoff run on these
+rails, 2026-12-20).
 
 
 Hand checks
@@ -1059,7 +1117,7 @@ buffer pfet  129.366 uA/um  129.366 uA/um  1.0000
 buffer nfet  350.283 uA/um  350.284 uA/um  1.0000
 ============ ============== ============== ======
 
-The cold-corner delays follow from the same currents. In the slowest pull-up
+The cold-corner bench's schematic delays follow from the same currents. In the slowest pull-up
 sb rises through three series 0.75 um hvt PMOS against three parallel
 0.42 um NMOS, so the net charging current is Wp Ip,on / 3 - 3 Wn In,off with
 the per-um currents of the rails bench at the final pairs, and the delay
@@ -1115,9 +1173,12 @@ sample at 22.9% for fa_qr_1 and 24.2% for cmp42_qr_1, and the least margin
 over the six unconfigured corners was 19.0% (fa_qr_1 at ff, 100 C).
 
 The drive targets rest on the schematic search at tt and on fa_2's schematic
-delays. The plan runs the chosen point and its two neighbours on extracted
-netlists before their currents become targets, and that waits for the cells
-to be redrawn with the chosen buffers. Every arc of fa_qr_1 and cmp42_qr_1 at
-the nine corners, and the power-delay dispersion, belong to the corner-delay
-bench, which is not written yet. Both stand in ``signoff/pending``, as does
-the energy study on extracted netlists.
+delays, both run at ngspice's default reltol, which the corner-delay bench
+found to move arcs by a few percent. The plan runs the chosen point and its
+two neighbours on extracted netlists before their currents become targets;
+the chosen point is now drawn and extracted (the corner-delay table above),
+but its neighbours were not, and that stands in ``signoff/pending``, as do
+the energy study on extracted netlists and the three corner-delay rows that
+miss. The corner-delay bench's energy is the mean over single-input steps,
+not the energy study's random vectors, and its fanout-of-four load is a
+capacitor, not four copies of the cell.

@@ -1,4 +1,4 @@
-// Error types of the rails and levels benches, and their helpers
+// Error types of the rails, levels and corner-delay benches, and their helpers
 
 use crate::spice::SpiceError;
 use std::fmt;
@@ -9,6 +9,23 @@ pub struct RailsError(pub String);
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct LevelsError(pub String);
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct DelaysError(pub String);
+
+impl fmt::Display for DelaysError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for DelaysError {}
+
+impl From<String> for DelaysError {
+    fn from(message: String) -> DelaysError {
+        DelaysError(message)
+    }
+}
 
 impl fmt::Display for RailsError {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {

@@ -1,8 +1,11 @@
-//! ngspice runs and the figures drawn from them: the inner-rail solver now,
-//! the characteriser later.
+//! ngspice runs and the figures drawn from them: the inner-rail solver, the
+//! levels and corner-delay benches now, the characteriser later.
 
+pub mod arcdeck;
+pub mod arclog;
 pub mod cells;
 pub mod corner;
+pub mod dispersion;
 pub mod error;
 pub mod figures;
 pub mod law;
@@ -15,6 +18,7 @@ pub mod sweep;
 pub mod targets;
 pub mod testbench;
 pub mod verilog;
+pub mod walk;
 
 pub use corner::Corner;
 pub use rails::{Margins, Pair, RailsError};

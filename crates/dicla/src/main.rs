@@ -8,6 +8,7 @@ use std::time::Instant;
 
 mod check;
 mod corners;
+mod delays;
 mod levels;
 mod rails;
 mod row;
@@ -39,6 +40,8 @@ enum Command {
     Rails(rails::RailsArgs),
     /// Output levels and noise margins of a mixed-swing cell at one or more corners
     Levels(levels::LevelsArgs),
+    /// Every arc of each cell at each corner on its final rails, with the power-delay spread over corners
+    Delays(delays::DelaysArgs),
     /// Tabulate the tt window search beside the three reference adders and pick its point
     Sizing(sizing::SizingArgs),
     /// Hold cells to their template: abutment profiles, pins on tracks, LEF on the grid, wells and taps
@@ -121,6 +124,7 @@ fn main() -> ExitCode {
         Command::Site { layout } => site(layout),
         Command::Rails(args) => rails::run(args),
         Command::Sizing(args) => sizing::run(args),
+        Command::Delays(args) => delays::run(args),
         Command::Levels(args) => levels::run(args),
         Command::Row(args) => row::run(args),
         Command::Check(args) => return check::check(args),

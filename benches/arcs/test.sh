@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# Short tests of arcs.awk and run.sh's input checks; nothing is simulated.
+# Short tests of arcs.awk, the reader of arcs.spice that the sizing bench uses; nothing is simulated.
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
-shared=$(cd "$here/../arcs" && pwd)
+shared=$here
 . "$here/../check.sh"
 
 # synthetic arcs log: rails 0.6 and 1.1 V, every level on its rail, SUM
@@ -97,16 +97,6 @@ check "simulator error" 1 $? "simulator reported"
 : > "$scratch/case.log"
 arcs "$scratch/case.log"
 check "empty log" 1 $?
-
-# run.sh refuses a missing kit and a missing schematic
-PDK_ROOT=$scratch/nokit "$here/run.sh" "$scratch/run" > "$scratch/out" 2>&1
-check "run.sh without models" 1 $? "no combined sky130A models"
-mkdir -p "$scratch/tree/benches/cold_corner" "$scratch/tree/benches/arcs" "$scratch/nokit/sky130A/libs.tech/combined"
-touch "$scratch/nokit/sky130A/libs.tech/combined/sky130.lib.spice"
-cp "$here"/run.sh "$scratch/tree/benches/cold_corner/"
-cp "$shared"/* "$scratch/tree/benches/arcs/"
-PDK_ROOT=$scratch/nokit "$scratch/tree/benches/cold_corner/run.sh" "$scratch/run" > "$scratch/out" 2>&1
-check "run.sh without schematic" 1 $? "fa_qr_1.spice not found"
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
