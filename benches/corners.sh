@@ -35,3 +35,27 @@ positive_jobs() {
         exit 2
     fi
 }
+
+# schematic_rails OUT JOBS CORNER ...: runs the rails bench on fa_qr_1's
+# schematic into OUT/rails, with the bench's own netlist kept from it, and
+# stops the bench unless every corner has its final rails in
+# OUT/rails/CORNER/final.spice
+schematic_rails() {
+    local out=$1 jobs=$2 run final missing=0
+    shift 2
+    env -u SIGNOFF_NETLIST SIGNOFF_DIR="$out" "$(dirname "${BASH_SOURCE[0]}")/rails/run.sh" --jobs "$jobs" "$@" \
+        > "$out/rails.txt"
+    if [ $? -ne 0 ]; then
+        grep -E 'ERROR|error' "$out/rails.txt"
+        echo "ERROR the rails bench failed (log in $out/rails.txt)"
+        exit 1
+    fi
+    for run in "$@"; do
+        final=$out/rails/$run/final.spice
+        if ! grep -q '^\.param vs2=[0-9.]* vd2=[0-9.]*$' "$final" 2> /dev/null; then
+            echo "ERROR $run: no final rails in $final"
+            missing=1
+        fi
+    done
+    [ $missing -eq 0 ] || exit 1
+}

@@ -45,20 +45,10 @@ started=$(date +%s)
 
 # Rails from the project's one solver, on fa_qr_1's schematic as for the
 # levels bench, so that signoff's three corners get the pairs it configures.
-env -u SIGNOFF_NETLIST SIGNOFF_DIR="$out" "$root/benches/rails/run.sh" --jobs "$parallel" $runs > "$out/rails.txt"
-if [ $? -ne 0 ]; then
-    grep -E 'ERROR|error' "$out/rails.txt"
-    echo "ERROR the rails bench failed (log in $out/rails.txt)"
-    exit 1
-fi
+schematic_rails "$out" "$parallel" $runs
 corners=
 for run in $runs; do
-    final=$out/rails/$run/final.spice
-    if ! grep -q '^\.param vs2=[0-9.]* vd2=[0-9.]*$' "$final" 2> /dev/null; then
-        echo "ERROR $run: no final rails in $final"
-        exit 1
-    fi
-    mkdir -p "$out/$run" && cp "$final" "$out/$run/" || exit 1
+    mkdir -p "$out/$run" && cp "$out/rails/$run/final.spice" "$out/$run/" || exit 1
     corners="$corners $run=$out/$run"
 done
 echo "# rails: $(($(date +%s) - started)) s of benches/rails/run.sh"

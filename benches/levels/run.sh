@@ -67,20 +67,10 @@ echo "# $cell from $netlist"
 # bench, so signoff's netlist must not reach it.
 corners=signoff
 if [ -n "$runs" ]; then
-    env -u SIGNOFF_NETLIST SIGNOFF_DIR="$out" "$root/benches/rails/run.sh" --jobs "$parallel" $runs > "$out/rails.txt"
-    if [ $? -ne 0 ]; then
-        grep -E 'ERROR|error' "$out/rails.txt"
-        echo "ERROR the rails bench failed (log in $out/rails.txt)"
-        exit 1
-    fi
+    schematic_rails "$out" "$parallel" $runs
     corners=
     for run in $runs; do
-        final=$out/rails/$run/final.spice
-        if ! grep -q '^\.param vs2=[0-9.]* vd2=[0-9.]*$' "$final" 2> /dev/null; then
-            echo "ERROR $run: no final rails in $final"
-            exit 1
-        fi
-        corners="$corners $run=$final"
+        corners="$corners $run=$out/rails/$run/final.spice"
     done
 fi
 

@@ -138,27 +138,17 @@ cp "$netlist" "$out/lsr_1.spice"
 
 # The rails are always those of fa_qr_1's schematic, so signoff's netlist of
 # lsr_1 must not reach the rails bench.
-env -u SIGNOFF_NETLIST SIGNOFF_DIR="$out" "$root/benches/rails/run.sh" --jobs "$parallel" $runs > "$out/rails.txt"
-if [ $? -ne 0 ]; then
-    grep -E 'ERROR|error' "$out/rails.txt"
-    echo "ERROR the rails bench failed (log in $out/rails.txt)"
-    exit 1
-fi
+schematic_rails "$out" "$parallel" $runs
 
 # each corner's models, supply and final rails, as the rails bench wrote them
 for run in $runs; do
     final=$out/rails/$run/final.spice
-    if ! grep -q '^\.param vs2=[0-9.]* vd2=[0-9.]*$' "$final" 2> /dev/null; then
-        fail "$run: no final rails in $final"
-        continue
-    fi
     grep '^\.param vs2' "$final" | sed "s/^/# $run /"
     mkdir -p "$out/$run"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$out/$run/.spiceinit"
     cp "$final" "$out/$run/corner.spice"
     printf '%s\n' '.include lsr_1.spice' 'Xdut a y vd1 vs1 vd2 vs2 lsr_1' > "$out/$run/dut.spice"
 done
-[ $status -eq 0 ] || exit 1
 
 # one ngspice process per corner, $parallel at a time
 started=0
