@@ -250,6 +250,11 @@ fn seconds(value: f64) -> String {
     format!("{}p", (value * 1e15).round() / 1e3)
 }
 
+/// A capacitance in fF, rounded to 1 aF
+fn farads(value: f64) -> String {
+    format!("{}f", (value * 1e18).round() / 1e3)
+}
+
 /// The deck of one group at one corner. `corner` is the rails bench's
 /// final.spice of that corner, `netlists` the files that hold the cells, and
 /// `window` the time given to each step of a walk, in s.
@@ -303,7 +308,7 @@ pub fn deck(duts: &[&Dut], corner: &Path, levels: Levels, netlists: &[PathBuf], 
             text.push_str(&dut.instance_line(&name, inputs, |node| format!("{name}_{node}")));
             for output in &dut.model.outputs {
                 let node = format!("{name}_{}", output.to_ascii_lowercase());
-                text.push_str(&format!("C{node} {node} 0 {}\n", seconds(FIXED_LOAD)));
+                text.push_str(&format!("C{node} {node} 0 {}\n", farads(FIXED_LOAD)));
             }
         }
     }
@@ -327,7 +332,7 @@ pub fn deck(duts: &[&Dut], corner: &Path, levels: Levels, netlists: &[PathBuf], 
             }
         }
     }
-    text.push_str(&format!("\n* the walks, each step given {} s\nsave {}\n", seconds(window), kept.join(" ")));
+    text.push_str(&format!("\n* the walks, each step given {}\nsave {}\n", seconds(window), kept.join(" ")));
     text.push_str(&format!(
         "tran {} {}\nlet t = time\nlet n = length(t)\n\
          if t[n - 1] lt {}\n  echo ERROR the transient stopped short of its end\n  quit 1\nend\n\

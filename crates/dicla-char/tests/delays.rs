@@ -99,6 +99,7 @@ fn the_deck_walks_and_loads_each_instance() {
     );
     assert!(deck.contains("Vfull_a full_a 0 dc 0 pwl(0 0 10000p 0 10100p 1.8"));
     // the probe alters only the fanout-of-four loads, and every walk is read
+    assert!(deck.contains("\nCqr_10f_cout qr_10f_cout 0 10f\n"));
     assert_eq!(deck.matches("alter Cqr_fo4_").count(), 2);
     assert_eq!(deck.matches("alter Cqr_10f_").count(), 0);
     assert!(deck.contains("tran 1000p 250000p"));
