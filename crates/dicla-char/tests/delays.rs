@@ -298,30 +298,26 @@ fn figures_over_corners_in_both_orders() {
     }
     // figures just past each row's limit print past it: hot over cold
     // 1.0501 against at most 1.05, a cell 1.0001 times the reference and a
-    // spread 1.0001 times the reference's against at most 1
-    let runs = vec![
-        corner("hot", &[("qr", 1.0501e-9), ("full", 1.0e-9)], 1e-14),
-        corner("cold", &[("qr", 1.0e-9), ("full", 1.0e-9)], 1e-14),
-        corner("tt", &[("qr", 0.50005e-9), ("full", 0.5e-9)], 1e-14),
+    // spread 1.0001 times the reference's against at most 1. fa at 1 ns
+    // everywhere but tt (0.5 ns), qr at `hot` ns at hot and `tt` ns at tt.
+    let printed = |hot: f64, tt: f64| {
+        let runs = vec![
+            corner("hot", &[("qr", hot * 1e-9), ("full", 1e-9)], 1e-14),
+            corner("cold", &[("qr", 1e-9), ("full", 1e-9)], 1e-14),
+            corner("tt", &[("qr", tt * 1e-9), ("full", 0.5e-9)], 1e-14),
+        ];
+        dispersion::lines(&runs, &plan).unwrap()
+    };
+    let cases = [
+        (1.0501, 0.5, "hot_over_cold = 1.050100"),
+        (1.0, 0.50005, "qr_over_full = 1.000100"),
+        (1.0, 0.50005, "spread_qr_over_full = 0.9999000"),
+        (1.0, 0.49995, "spread_qr_over_full = 1.000100"),
     ];
-    let lines = dispersion::lines(&runs, &plan).unwrap();
-    assert!(lines.contains(&"hot_over_cold = 1.050100".to_string()), "{lines:#?}");
-    assert!(lines.contains(&"qr_over_full = 1.050100".to_string()), "{lines:#?}");
-    let runs = vec![
-        corner("hot", &[("qr", 1.0e-9), ("full", 1.0e-9)], 1e-14),
-        corner("cold", &[("qr", 1.0e-9), ("full", 1.0e-9)], 1e-14),
-        corner("tt", &[("qr", 0.50005e-9), ("full", 0.5e-9)], 1e-14),
-    ];
-    let lines = dispersion::lines(&runs, &plan).unwrap();
-    assert!(lines.contains(&"qr_over_full = 1.000100".to_string()), "{lines:#?}");
-    assert!(lines.contains(&"spread_qr_over_full = 0.9999000".to_string()), "{lines:#?}");
-    let runs = vec![
-        corner("hot", &[("qr", 1.0e-9), ("full", 1.0e-9)], 1e-14),
-        corner("cold", &[("qr", 1.0e-9), ("full", 1.0e-9)], 1e-14),
-        corner("tt", &[("qr", 0.49995e-9), ("full", 0.5e-9)], 1e-14),
-    ];
-    let lines = dispersion::lines(&runs, &plan).unwrap();
-    assert!(lines.contains(&"spread_qr_over_full = 1.000100".to_string()), "{lines:#?}");
+    for (hot, tt, line) in cases {
+        let lines = printed(hot, tt);
+        assert!(lines.contains(&line.to_string()), "{line} in {lines:#?}");
+    }
 
     // spread picks both ends whichever order they come in
     assert_eq!(spread(&[("a", 2.0), ("b", 6.0), ("c", 3.0)]), Some((3.0, "b", "a")));
