@@ -1048,8 +1048,9 @@ sf, -40 C    0.0506 / 1.4937 1118 / 1341 2147 / 2248 1070 / 1319 719 / 764
 fa_qr_1's worst arc is at most 1.288 times fa_2's at the same corner and load
 (ff, -40 C, 10 fF), and cmp42_qr_1's 2.260 times (the same place); both rows
 are listed in ``signoff/pending``. fa_qr_1 misses at tt by the window search's
-choice (project:study:window_delay), and more at 10 fF than at a fanout of
-four, because the wider buffers load the hvt logic stage. cmp42_qr_1 takes
+choice (project:study:window_delay), and more at 10 fF (1.25) than at a
+fanout of four (1.20), as the plan expected of wider buffers, whose gates the
+hvt logic stage drives. cmp42_qr_1 takes
 its worst arc from X1 to SUM through two XOR stages and a mux, about two
 adders deep. ss at 100 C is at most 0.789 times as slow as ss at -40 C
 (cmp42_qr_1 at a fanout of four), so the slow Liberty corner, ss at -40 C by
@@ -1117,8 +1118,8 @@ buffer pfet  129.366 uA/um  129.366 uA/um  1.0000
 buffer nfet  350.283 uA/um  350.284 uA/um  1.0000
 ============ ============== ============== ======
 
-The cold-corner bench's schematic delays follow from the same currents. In the slowest pull-up
-sb rises through three series 0.75 um hvt PMOS against three parallel
+The cold-corner bench's schematic delays follow from the same currents. In
+the slowest pull-up sb rises through three series 0.75 um hvt PMOS against three parallel
 0.42 um NMOS, so the net charging current is Wp Ip,on / 3 - 3 Wn In,off with
 the per-um currents of the rails bench at the final pairs, and the delay
 scales as vdd / I.
