@@ -418,7 +418,11 @@ sizing benches, gave the cases below.
        line (corner-delay, from ``CORNER_DELAY_TIMES``), beside the levels
        runs. The bench runs as two ngspice processes a corner, not one: the
        adders' walk of 24 steps would otherwise be simulated idle through
-       cmp42_qr_1's 160.
+       cmp42_qr_1's 160. Open: in the first whole run held to two cores
+       (2026-12-20) the bench took 1005 s against its planned 5 minutes,
+       485 s of it solving the nine corners' rails that lsr_1's bench and the
+       three skewed levels benches solve again, and ``.ci/run`` took 2684 s
+       (``signoff/pending``, project:budget:corner_delay).
    * - R26. The slow corner becomes a near tie
      - Once the drive floor holds at both ss temperatures, the pull-up
        currents are equal by construction, so a row that wants the cold arc
