@@ -2,6 +2,7 @@
 
 use crate::arcdeck::{Dut, Levels, LOADS};
 use crate::error::{fail, DelaysError};
+use crate::levels::{pick_greatest, pick_least};
 use crate::spice::error_line;
 use crate::verilog::{bits, vector_name};
 use crate::walk::{cube_walk, flipped_bit};
@@ -55,21 +56,23 @@ pub struct Instance {
     pub static_power: f64,
 }
 
-/// The greatest of `values` by `key`, the first of equals
+/// The greatest of `values` by `key`, the first of equals, by the levels
+/// bench's own pick
 pub fn greatest<T>(values: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64) -> Option<T> {
-    let mut best: Option<(f64, T)> = None;
+    let mut kept = None;
     for value in values {
-        let k = key(&value);
-        if best.as_ref().is_none_or(|(b, _)| k > *b) {
-            best = Some((k, value));
-        }
+        pick_greatest(&mut kept, key(&value), value);
     }
-    best.map(|(_, v)| v)
+    kept.map(|(_, v)| v)
 }
 
 /// The least of `values` by `key`, the first of equals
 pub fn least<T>(values: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64) -> Option<T> {
-    greatest(values, |v| -key(v))
+    let mut kept = None;
+    for value in values {
+        pick_least(&mut kept, key(&value), value);
+    }
+    kept.map(|(_, v)| v)
 }
 
 impl Instance {
