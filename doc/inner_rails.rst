@@ -86,8 +86,9 @@ one-finger output inverters. At ss, 1.6 V, -40 C, for example, that fa_2
 takes 738.4 ps against 406.2 ps at tt, so the logic pfet target is
 88.15 x 0.5501 = 48.49 uA/um, which the hvt PMOS reaches with Vs2 at
 0.081 V. ``benches/rails/targets.toml`` holds the tt currents and the nine
-delays. ``benches/rails/targets.sh`` writes it from the window and the delays of ``benches/sizing/reach.sh``, with the tt currents
-from ``benches/rails/drive.spice``, a deck of one device of each kind at a
+delays. ``benches/rails/targets.sh`` writes it from the window and the
+delays of ``benches/sizing/reach.sh``, with the tt currents from
+``benches/rails/drive.spice``, a deck of one device of each kind at a
 single operating point. The targets are currents rather than delays, so that
 a regulator of a later release can servo them beside ratio replicas, and the
 delays they give are measured, never assumed. The margin floor is not a
@@ -986,20 +987,19 @@ even with no margin the fastest reachable point is 22% slower than the
 one-finger fa_2 and 8% slower than fa_2 as now drawn. So the fallback
 applies: the fastest reachable point whose energy at a fanout of four is
 still below the one-finger fa_2's 39.0 fJ. It is the fastest reachable
-point of the table at any energy, so against fa_2 as now drawn (42.0 fJ) the
-fallback picks it as well.
+point of the table at any energy, so the fallback picks it against fa_2 as
+now drawn as well.
 
 That is w25_155_b130, with Vs2/Vd2 = 0.25/1.55 V at tt, buffers of 1.3 um
 pfet_01v8 and 1.0 um nfet_01v8, and the logic stage as drawn. The delay miss
 is listed with both figures: its worst arc at a fanout of four is 494.9 ps
 (905.0 ps with the margin) against 406.2 ps for the one-finger fa_2. It
 takes 34.2 fJ per operation against 39.0 fJ (0.88 times), and 0.10 nW of
-static power. fa_2 as now drawn, at the kit's drive, takes 457 ps and
-42.0 fJ (the row "fa_2 at the kit's drive"), so against it the chosen point
-is 1.08 times as slow for 0.81 times the energy. Against the kit's fa_2 it
-is 1.08 times as slow for 0.82 times the energy. At 58 fF it takes 670 ps
-against 621 ps for the one-finger fa_2, 594 ps for fa_2 as now drawn and
-597 ps for the kit's fa_2.
+static power. fa_2 as now drawn takes 457 ps and 42.0 fJ (the row "fa_2 at
+the kit's drive"), so against it the chosen point is 1.08 times as slow for
+0.81 times the energy. Against the kit's fa_2 it is 1.08 times as slow for
+0.82 times the energy. At 58 fF it takes 670 ps against 621 ps for the
+one-finger fa_2, 594 ps for fa_2 as now drawn and 597 ps for the kit's fa_2.
 
 ============ ============== ============================= ===============
 Current      At the window  Target at fs, 100 C           Clamp there
